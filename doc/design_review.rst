@@ -1,0 +1,164 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. A second
+review of the plan followed, with cases S1 to S4. Each finding below keeps its failing case, how serious it is,
+what was done about it and the test or run that covers it. "Pending" means the covering part is not built yet;
+such items stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Mid-rail switches at ss_cold: a minimum-length NMOS at 0.55 V with a 1.08 V gate is below threshold,
+       and the flip-around transmission gate reaches about 18 kOhm.
+     - Serious
+     - Flip-around switches bootstrapped (flip_switch), comparator input switches on the sample_switch gate,
+       long devices for the comparator tap switches, Ron times C kept under 10 ns.
+     - ``switch_ron`` bench prints Ron of every switch at 0.35, 0.55 and 0.75 V at ss_cold; the stage and
+       loop rows at ss_cold.
+   * - R2
+     - The OTA saturates open-loop in track and hold starts with slewing from the rails.
+     - Serious
+     - OTA outputs shorted together while phi1 is high, the CMFB holding them at vcm.
+     - ``stage`` bench: an over-range conversion (0.45 V) followed by a mid-scale one, at every corner.
+   * - R3
+     - The next-stage load sat behind a plain NMOS switch that is off at ss_cold, so the OTA saw too little load.
+     - Serious
+     - The load is the project's own sample_switch with 0.5 pF of cap_cmim per side, clocked from the
+       macro's ph2o and ph2ao pins.
+     - ``bench_next_stage`` in the bench harness, used by the stage, wake, mismatch and power-down benches.
+   * - R4
+     - The loop and noise benches had no DC point in hold, so .op was set by gmin and leakage.
+     - Serious
+     - Bench-only 1/(f Cs) for the CMFB refresh and 1 GOhm from each summing node to vx; the operating point
+       is compared with the end of hold of a transient.
+     - ``loop`` and ``noise`` benches print ``op_error_mv``, held under 5 mV by a project row.
+   * - R5
+     - The ramp stopped short of full scale, where the output stacks have no spare headroom.
+     - Serious
+     - Ramp to plus and minus 0.40 V inclusive, every code bit checked against its own threshold, levels
+       at least 15 mV from every threshold.
+     - ``stage`` bench, rows function and residue_error.
+   * - R6
+     - Power-down needed a running clock, and the flops were undefined at supply power-up.
+     - Serious
+     - enable low clears every sequencer flop asynchronously and drives pd directly; the phases are released
+       by the second synchroniser flop, which changes only after a rising clk edge.
+     - ``wake`` bench (clk stopped high and low, wake cut short before ready). Pending: the Icarus reset
+       test with clk stopped, the supply ramp with enable low, and the logic fault.
+   * - R7
+     - The CMFB charge does not survive power-down, so the first residue after wake-up is off.
+     - Serious
+     - The CMFB capacitors are preset while ``pre`` is high, in power-down and for the first cycles after
+       the phases start.
+     - ``wake`` bench from the DC power-down state; rows wake_residue and wake_common_mode.
+   * - R8
+     - A coarse Monte Carlo ramp cannot find the worst residue at a comparator's trip point.
+     - Serious
+     - Trip search in the ``mismatch`` bench, three halvings of an 80 mV bracket for each comparator in
+       the same sample, then conversions 5 mV inside full scale.
+     - ``mismatch`` bench, row mismatch_residue.
+   * - R9
+     - The CPU budget had no run count.
+     - Serious
+     - Budget kept in stage cycles (stage 25, mismatch 21 per sample, wake 25), only measured nodes saved.
+     - The measured CPU time per cycle and the device count are recorded in the README.
+   * - R10
+     - The model-agreement row had no room for model noise or unmodelled errors.
+     - Serious
+     - Model noise off for the agreement run; offset and charge injection for each code from block runs.
+     - Pending: the model bench.
+   * - R11
+     - Five-transistor boosters do not fit at 1.08 V.
+     - Serious
+     - Single-ended folded-cascode boosters, one for each cascode.
+     - ``loop`` bench, row booster_phase_margin; ``ota_hold`` bench.
+   * - R12
+     - Long NMOS devices leak at ff_hot with the gate at 0 V.
+     - Minor
+     - Minimum-length footers or PMOS headers in every branch; bench cells on a bench supply.
+     - ``powerdown`` bench, row powerdown_current.
+   * - R13
+     - The bias pin floated up in power-down and dumped its charge at wake-up.
+     - Minor
+     - The bias current is steered into a dump device in power-down.
+     - ``wake`` bench, whose second and third wake-ups start with the bias source left on.
+   * - R14
+     - A metastable comparator floated a DAC plate through hold.
+     - Minor
+     - Forced default 10 ns into hold (dl), and reference switches that never close together.
+     - ``comparator`` bench (late decision lands on the default) and the last ``stage`` conversion, exactly
+       on the +50 mV threshold.
+   * - R15
+     - Two supplies crossed levels at the power-down devices.
+     - Minor
+     - One supply for analog and logic.
+     - By construction (port table).
+   * - R16
+     - The comparators fired on the same edge as the top-plate switch.
+     - Minor
+     - The comparator clock rises after phi1a has fallen and the bottom plates have reached the taps.
+     - ``clockgen`` bench prints the delay of clkc.
+   * - R17
+     - 1 fF from a summing node to the opposite output is 0.8 mV of residue.
+     - Minor
+     - A 0.2 mV share and shielded top-plate routes.
+     - Pending: the core layout and its extracted rows.
+   * - R18
+     - An NMOS input pair at 0.55 V is subthreshold at ss_cold.
+     - Minor
+     - The comparator input pair is chosen for the common mode it sees.
+     - ``comparator`` bench prints the decision time at 1 mV overdrive at ss_cold.
+   * - R19
+     - Noise shares: kT/C with the smallest capacitance at 85 C.
+     - Minor
+     - 74 uV for sampling and 75 uV for the OTA in hold.
+     - ``noise`` bench, row input_noise.
+   * - R20
+     - The bench source's 1 MOhm takes 0.45 to 0.65 uA of the 10 uA.
+     - Minor
+     - Mirrors sized for 9.35 uA.
+     - Every stage-level bench feeds ibias through 1 MOhm and 2 pF.
+   * - R21
+     - The residue must be judged at the next stage's sampling edge.
+     - Minor
+     - Judged at the falling edge of ph2ao.
+     - ``tools/stage_measure.py`` and its tests.
+   * - R22
+     - dac_switch had its own input switch besides the sample_switch.
+     - Minor
+     - Removed.
+     - By construction (dac_switch).
+   * - S1
+     - A comparator still undecided at the deadline: dac_switch forced its plate to the default while d later
+       latched the other value, giving a residue 128 LSB off.
+     - Serious
+     - Decision and default are resolved once, in one latch per comparator that cannot change again during
+       that hold; both DAC plates and d are driven from it.
+     - ``comparator`` bench (late decision) and the on-threshold ``stage`` conversion, whose residue is
+       judged against the code the stage gave.
+   * - S2
+     - A fast input reaches the comparators and the MDAC through different time constants and edges.
+     - Serious
+     - Both paths sample at the falling edge of phi1a, and the comparator input switches sit on the
+       sample_switch gate of their side with small time constants.
+     - ``switch_track`` bench (tracking error at 2.5 MHz full scale). Pending: near-Nyquist conversions
+       on transistors, and the skew term in the model.
+   * - S3
+     - The back end had no pin to time its residue sample by.
+     - Serious
+     - Buffered ph2o and ph2ao outputs; clk high is track; d is valid from 10 ns into hold until the next
+       hold's decision.
+     - Every stage-level bench clocks its next-stage sampler only from those pins.
+   * - S4
+     - The CM loop was checked only in hold, but track has a fourth of the load.
+     - Serious
+     - The CM and booster loops are also run in track, outputs shorted and flip capacitors off.
+     - ``loop`` bench reports the worse of hold and track.

@@ -1,0 +1,5 @@
+module toy(a, y);
+  input a;
+  output y;
+  assign y = a;
+endmodule

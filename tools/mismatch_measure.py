@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Largest residue of the mismatch bench's trip search."""
+import os
+import sys
+from pathlib import Path
+
+import stage_measure as stage
+
+PROBES_EACH = 3
+SEARCH_CONVERSIONS = 6 * PROBES_EACH
+CONVERSIONS = SEARCH_CONVERSIONS + 2
+
+
+def measure(data, vdd):
+    converted = stage.conversions(data, vdd)
+    if len(converted) != CONVERSIONS:
+        raise stage.RecordError(f"{len(converted)} conversions found, {CONVERSIONS} expected")
+
+    # TRIP BRACKETS
+    # The residue at a trip is bounded by the larger residue of the two probes
+    # that bracket it, plus the ideal gain of 4 across the bracket.
+    trips, bounds = [], []
+    for comparator in range(6):
+        probes = [converted[j] for j in range(comparator, SEARCH_CONVERSIONS, 6)]
+        above = [p for p in probes if p["bits"][comparator]]
+        below = [p for p in probes if not p["bits"][comparator]]
+        if not above or not below:
+            raise stage.RecordError(f"comparator {comparator}: trip not bracketed by the search")
+        nearest_above = min(above, key=lambda p: p["vin"])
+        nearest_below = max(below, key=lambda p: p["vin"])
+        gap = nearest_above["vin"] - nearest_below["vin"]
+        if gap < 0:
+            raise stage.RecordError(f"comparator {comparator}: decisions not monotonic in the input")
+        trips.append(nearest_below["vin"] + gap / 2 - stage.THRESHOLDS[comparator])
+        bounds.append(max(abs(nearest_above["residue"]), abs(nearest_below["residue"])) + 4 * gap)
+
+    residues = [abs(c["residue"]) for c in converted if abs(c["vin"]) <= stage.FULL_SCALE + 1e-6]
+    peak = max(residues + bounds)
+    return dict(conversions=converted, trip_offsets=trips, trip_bounds=bounds, residue_peak_mv=peak * 1e3)
+
+
+def report(result, out):
+    for comparator, offset in enumerate(result["trip_offsets"]):
+        bound = result["trip_bounds"][comparator]
+        out.write(f"comparator {comparator}: trip {offset * 1e3:+.2f} mV from its threshold, "
+                  f"residue there at most {bound * 1e3:.1f} mV\n")
+    out.write(f"trip_offset_peak_mv = {max(abs(t) for t in result['trip_offsets']) * 1e3:.3f}\n")
+    out.write(f"residue_peak_mv = {result['residue_peak_mv']:.3f}\n")
+
+
+def main(argv):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = Path(argv[1]) if len(argv) > 1 else folder / "mismatch.txt"
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        result = measure(stage.read_record(path), vdd)
+    except KeyError:
+        sys.stderr.write("mismatch_measure: SIGNOFF_VDD is not set\n")
+        return 1
+    except (stage.RecordError, OSError) as error:
+        sys.stderr.write(f"mismatch_measure: {error}\n")
+        return 1
+    report(result, sys.stdout)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

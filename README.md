@@ -1,0 +1,76 @@
+# metmdac
+
+metmdac is a hard macro for IHP SG13G2: the 2.5-bit front-end stage of a 10-bit, 5 MS/s pipelined ADC. It
+samples a 0.8 Vpp differential input, resolves it into one of seven regions with six dynamic comparators, and
+hands the next stage a residue of 4 vin - k vref (k from -3 to 3, vref = 0.4 V) on a flip-around MDAC built
+around a gain-boosted folded-cascode OTA. It runs from one 1.08 to 1.32 V supply on sg13_lv devices, from
+-20 to 85 C, takes a 10 uA bias current, and powers down between bursts.
+
+```
+             vrefp vrefm                         vcm  ibias
+               |     |                            |     |
+ vinp ---+--[sample_switch]--[cap_array]--+--[ota + cmfb + bias]--+-- resp
+ vinn ---|--[sample_switch]--[cap_array]--+  flip_switch, vx      +-- resn
+         |          ^            ^                                 
+         |      gatep/gaten   dac_switch x12 <---- q/qb ----+        
+         +--> flash: ladder + 6 comparators ---------------+--> d[5:0]
+                          ^
+ clk ----> clockgen <-- run -- sequencer <-- enable         --> ready
+              |                                             --> ph2o, ph2ao
+              +--> phi1, phi1a, phi2, phi2a, clkc, dl
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+```
+make          # leaf netlists from xschem and the synthesised sequencer
+make stage    # the stage bench at tt, printing misses, residue error and power
+make test     # unit tests, then signoff run on every configuration in signoff/, then the open items
+```
+
+`make test` needs the sign-off command `signoff` on the PATH, with ngspice, xschem and Yosys, and the IHP
+SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While items
+stand in `signoff/pending` the verdict is SIGNOFF OPEN.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V for analog and logic, and the single ground |
+| vinp, vinn | input | 0.8 Vpp differential around vcm |
+| vrefp, vrefm | input | 0.75 V and 0.35 V, so vref = 0.4 V |
+| vcm | input | 0.55 V, the input and output common mode |
+| ibias | input | 10 uA into a diode-connected NMOS |
+| clk | input | 5 MHz, 50% duty; clk high is track, clk low is hold |
+| enable | input | high to run, low to power down (asynchronous) |
+| ready | output | high once residues are valid |
+| resp, resn | output | residue, differential, around vcm |
+| d0 to d5 | output | thermometer code, d0 for the lowest threshold |
+| ph2o, ph2ao | output | buffered hold phase and its early copy; the next stage samples the residue on the falling edge of ph2ao |
+
+## Timing
+
+- Track follows clk high and hold follows clk low, with non-overlaps of at least 2 ns.
+- The residue is valid at the falling edge of ph2ao, which comes about 1 ns before the end of hold.
+- d changes within the first 10 ns of hold and then holds until the next hold. It is valid at the falling
+  edge of ph2ao.
+- After enable rises, ready follows within 8 clk cycles. enable low powers the stage down at once, with or
+  without a clock.
+
+## Design
+
+- Leaves are entered as device lists in `cells/NAME.cir`, one subcircuit each with the reason for each size
+  beside the device. `tools/cir2sch.py` places each as an xschem schematic in `xschem/NAME.sch` (generated and
+  committed, with a test that they agree), and xschem netlists those schematics for every simulation.
+- `spice/mdac.sp`, `spice/flash.sp` and `spice/metmdac.sp` are hand-written SPICE above the leaves.
+- `rtl/sequencer.sv` is synthesised by Yosys to sg13g2 standard cells, and `tools/verilog2spice.py` writes the
+  gate netlist as SPICE in the kit's pin order, because Yosys's own SPICE writer guesses it.
+- Benches are plain ngspice decks in `benches/`. The stage, wake and mismatch benches leave a record that
+  `tools/stage_measure.py`, `tools/wake_measure.py` and `tools/mismatch_measure.py` judge. These have their
+  own tests under `tests/`.
+- `doc/design_review.rst` lists the findings of the plan's reviews and the run that covers each.
+  `doc/design_notes.md` keeps the design failures met on the way.
