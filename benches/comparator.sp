@@ -205,6 +205,7 @@ end
 echo "default_ok = $&default_ok"
 
 * TAP DISTURBANCE
+* Outer tap pair in the last conversion (251 mV), 1 ns before and 3 ns after phi2 rises.
 let before = -1
 let after = -1
 let tapdiff = v(t13) - v(t3)

@@ -38,7 +38,7 @@ Xdut vinp vinn vrefp vrefm vcm ibias clk enable ready resp resn d0 d1 d2 d3 d4 d
 Xnext resp resn ph2o ph2ao vbench bench_next_stage
 Xcode_loads d0 d1 d2 d3 d4 d5 ready vbench bench_code_loads
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e10
 .control
 set num_threads=1
 save v(vinp) v(vinn) v(xdut.phi1a) v(ph2ao) v(resp) v(resn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) vdd#branch
@@ -62,7 +62,7 @@ let level = threshold[0]
 let conversion = 0
 let stop_time = 352e-9
 stop when time = $&stop_time
-tran 0.2n 4210n
+tran 1n 4210n
 while conversion < 20
   if conversion < 18
     let comparator = conversion - 6 * floor(conversion / 6)

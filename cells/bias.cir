@@ -36,6 +36,17 @@ XMpvx vx vbp vxsup vdd sg13_lv_pmos w=10u l=1u ng=1 m=1 ; unit PMOS
 XRvx vx vss vss rppd w=2u l=246u b=0 m=1 ; 0.3 V at 9.35 uA
 XCvx vx vss cap_cmim w=36u l=36u m=1 ; 2 pF, holds vx against top-plate charge
 
+* START-UP
+* The reference and cascode branches bias each other, so after power-down both
+* can rest at zero current. A weak pull on vbp starts them and lets go once
+* vbnc is up.
+XMsuh suph pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; header
+XMsup sun vbnc suph vdd sg13_lv_pmos w=0.3u l=10u ng=1 m=1 ; weak, loses to the detector once vbnc is up
+XMsdn sun vbnc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 ; vbnc detector
+XMsupd sun pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; no pull in power-down
+XMsu vbp sun suf vss sg13_lv_nmos w=1u l=1u ng=1 m=1 ; start-up pull on the PMOS reference
+XMsuf suf pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; footer
+
 * POWER-DOWN
 XMpdbp vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; PMOS mirrors off
 XMpdbpc vbpc pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; PMOS cascodes off
@@ -51,4 +62,5 @@ Ccwvlo vlo vss 4f ; wire load
 Ccwvhi vhi vss 4f ; wire load
 Ccwvcmref vcmref vss 4f ; wire load
 Ccwvx vx vss 6f ; wire load
+Ccwsun sun vss 2f ; wire load
 .ends

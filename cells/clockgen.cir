@@ -32,17 +32,25 @@ XMholdgapsp holdlate holdgapc vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ; sen
 XMholdgapsn holdlate holdgapc vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1 ; senses the RC node near vdd/2
 
 * PHI1A AND PHI1
+* phi1a is parked high while run is low, so the top-plate switches hold the
+* summing nodes at vx through power-down and wake-up.
+XMrunbp runb run vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; logic
+XMrunbn runb run vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; logic
 * The advance, clkc and dl RCs rise into inverters with a strong PMOS and a weak long NMOS. Their threshold sits near vdd - Vtp,
 * a larger share of vdd at ff_hot than at ss_cold, which offsets part of the RC and gate spread over the corners.
 * The weak NMOS also keeps the crowbar current of the slow edges small.
 XMtracknp trackn track vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1 ; drives the phi1ab buffer and the advance RC
 XMtracknn trackn track vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1 ; drives the phi1ab buffer and the advance RC
-XMphi1aap phi1am track vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ; predriver, taper of about four
-XMphi1aan phi1am track vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; predriver, taper of about four
+XMphi1aap phi1am track phi1amp vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 m=1 ; predriver NOR, taper of about four
+XMphi1aapr phi1amp runb vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 m=1 ; predriver NOR, series pair doubled
+XMphi1aan phi1am track vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; predriver NOR, taper of about four
+XMphi1aanr phi1am runb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; parks phi1a high while run is low
 XMphi1abp phi1a phi1am vdd vdd sg13_lv_pmos w=5.0u l=0.13u ng=1 m=1 ; edges under 0.5 ns into 150 fF at ss_cold
 XMphi1abn phi1a phi1am vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1 ; edges under 0.5 ns into 150 fF at ss_cold
-XMphi1abap phi1abm trackn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ; predriver, taper of about four
-XMphi1aban phi1abm trackn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; predriver, taper of about four
+XMphi1abap phi1abm trackn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ; predriver NAND, taper of about four
+XMphi1abapr phi1abm run vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ; parks phi1ab low while run is low
+XMphi1aban phi1abm trackn phi1abmn vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 ; predriver NAND, series pair doubled
+XMphi1abanr phi1abmn run vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 ; predriver NAND, series pair doubled
 XMphi1abbp phi1ab phi1abm vdd vdd sg13_lv_pmos w=5.0u l=0.13u ng=1 m=1 ; edges under 0.5 ns into 150 fF at ss_cold
 XMphi1abbn phi1ab phi1abm vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1 ; edges under 0.5 ns into 150 fF at ss_cold
 XRtrackadv trackn trackadvc vss rppd w=1u l=16u b=0 m=1 ; with the capacitor, phi1 falls 0.7 to 1.3 ns after phi1a
@@ -169,6 +177,7 @@ Ccw_dls dls vss 4f ; wire load
 Ccw_phi1 phi1 vss 10f ; wire load, output route
 Ccw_phi1b phi1b vss 10f ; wire load, output route
 Ccw_phi1a phi1a vss 10f ; wire load, output route
+Ccw_runb runb vss 2f ; wire load
 Ccw_phi1ab phi1ab vss 10f ; wire load, output route
 Ccw_phi2 phi2 vss 10f ; wire load, output route
 Ccw_phi2b phi2b vss 10f ; wire load, output route

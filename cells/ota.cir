@@ -83,14 +83,12 @@ XMresn outp phi1 outn vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1 ; 0.5 um has the low
 XMresp outp phi1b outn vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=1 ; about 3 kOhm with the NMOS at ss_cold
 
 * POWER-DOWN
+* The summing nodes are not clamped here: the top-plate switches stay closed
+* while the phases are parked, so they sit at vx.
 XMpdop outp pd vcm vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; output to vcm
 XMpdopb outp pdb vcm vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; output to vcm
 XMpdon outn pd vcm vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; output to vcm
 XMpdonb outn pdb vcm vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; output to vcm
-XMpdsp sump pd vcm vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; summing node to vcm
-XMpdspb sump pdb vcm vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; summing node to vcm
-XMpdsn sumn pd vcm vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; summing node to vcm
-XMpdsnb sumn pdb vcm vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; summing node to vcm
 XMpdgnp gatenp pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; cascode off
 XMpdgnn gatenn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; cascode off
 XMpdgpp gatepp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; cascode off

@@ -1,7 +1,6 @@
 // Power-down, wake-up and phase release of the stage.
 module sequencer #(
-    parameter int PRESET_CYCLES = 2,
-    parameter int READY_CYCLES  = 6
+    parameter int READY_CYCLES = 6
 ) (
     input  logic clk,
     input  logic enable,
@@ -30,8 +29,11 @@ module sequencer #(
 
     // PHASE RELEASE
     // run changes just after a rising clk edge, at the start of track, so the
-    // clock generator never sees a runt phase on wake-up.
-    assign run = sync[1];
+    // clock generator never sees a runt phase on wake-up. The CMFB preset covers
+    // the synchroniser cycles and ends as the first track begins.
+    assign run  = sync[1];
+    assign pre  = ~sync[1];
+    assign preb = sync[1];
 
     // WAKE-UP COUNT
     always_ff @(posedge clk or negedge enable) begin
@@ -40,15 +42,8 @@ module sequencer #(
     end
 
     always_ff @(posedge clk or negedge enable) begin
-        if (!enable) begin
-            pre   <= 1'b1;
-            ready <= 1'b0;
-        end else begin
-            pre   <= !(run && count >= 3'(PRESET_CYCLES - 1));
-            ready <= run && count >= 3'(READY_CYCLES - 1);
-        end
+        if (!enable) ready <= 1'b0;
+        else         ready <= run && count >= 3'(READY_CYCLES - 1);
     end
-
-    assign preb = ~pre;
 
 endmodule

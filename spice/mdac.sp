@@ -32,7 +32,10 @@ Xdac_n4 bn6 vrefp vrefm qb4 q4 phi2 phi2b vdd vss dac_switch
 Xdac_n5 bn7 vrefp vrefm qb5 q5 phi2 phi2b vdd vss dac_switch
 
 * AMPLIFIER
-Xota sump sumn outp outn vcm phi1 phi1b pd pdb vdd vss vbp vbn vbnc vbpc vlo vhi cmc
+* The booster sense ports are split out only so that the loop bench can break
+* each booster loop; here each senses its own cascode source. The NMOS sinks
+* of the boosters share the bias diode at ibias.
+Xota sump sumn outp outn vcm phi1 phi1b pd pdb vdd vss vbp ibias vbnc vbpc vlo vhi cmc
 + foldp foldn loadp loadn foldp foldn loadp loadn ota
 Xcmfb outp outn cmc vcm vcmref phi1 phi1b phi2 phi2b pre preb vdd vss cmfb
 Xbias ibias vbp vbnc vbpc vlo vhi vcmref vx pd pdb vdd vss bias

@@ -34,7 +34,7 @@ def measure(data, vdd):
         trips.append(nearest_below["vin"] + gap / 2 - stage.THRESHOLDS[comparator])
         bounds.append(max(abs(nearest_above["residue"]), abs(nearest_below["residue"])) + 4 * gap)
 
-    residues = [abs(c["residue"]) for c in converted if abs(c["vin"]) <= stage.FULL_SCALE + 1e-6]
+    residues = [abs(c["residue"]) for c in converted if abs(c["vin"]) <= stage.FULL_SCALE + stage.FULL_SCALE_TOLERANCE]
     peak = max(residues + bounds)
     return dict(conversions=converted, trip_offsets=trips, trip_bounds=bounds, residue_peak_mv=peak * 1e3)
 

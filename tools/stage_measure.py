@@ -11,6 +11,7 @@ FULL_SCALE = 0.4
 THRESHOLDS = (-0.25, -0.15, -0.05, 0.05, 0.15, 0.25)
 RESIDUE_LIMIT_MV = 1.6
 ON_THRESHOLD = 0.002
+FULL_SCALE_TOLERANCE = 0.001
 
 SAMPLE = "v(xdut.phi1a)"
 JUDGE = "v(ph2ao)"
@@ -113,7 +114,7 @@ def judge(conversion):
     wrong_bits = sum(e is not None and a != e for a, e in zip(conversion["bits"], expected))
     k = sum(conversion["bits"]) - 3
     ideal = 4 * vin - k * VREF
-    in_range = abs(vin) <= FULL_SCALE + 1e-6
+    in_range = abs(vin) <= FULL_SCALE + FULL_SCALE_TOLERANCE
     error_mv = (conversion["residue"] - ideal) * 1e3 if in_range else None
     miss = wrong_bits > 0 or (error_mv is not None and abs(error_mv) > RESIDUE_LIMIT_MV)
     return dict(conversion, expected=expected, wrong_bits=wrong_bits, ideal=ideal, error_mv=error_mv, miss=miss)
