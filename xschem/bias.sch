@@ -287,99 +287,177 @@ m=1}
 C {lab_pin.sym} 2080 450 0 0 {name=l22_0 sig_type=std_logic lab=vx}
 C {lab_pin.sym} 2080 510 0 0 {name=l22_1 sig_type=std_logic lab=vss}
 T {2 pF, holds vx against top-plate charge} 2140 520 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 480 0 0 {name=Mpdbp
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 480 0 0 {name=Msuh
 model=sg13_lv_pmos
 spiceprefix=X
 w=1u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 2620 510 0 0 {name=l23_0 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2580 480 0 1 {name=l23_1 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 2620 510 0 0 {name=l23_0 sig_type=std_logic lab=suph}
+C {lab_pin.sym} 2580 480 0 1 {name=l23_1 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2620 450 0 0 {name=l23_2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2620 480 0 0 {name=l23_3 sig_type=std_logic lab=vdd}
-T {PMOS mirrors off} 2660 520 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=Mpdbpc
+T {header} 2660 520 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=Msup
 model=sg13_lv_pmos
 spiceprefix=X
-w=1u
-l=0.13u
+w=0.3u
+l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 20 670 0 0 {name=l24_0 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} -20 640 0 1 {name=l24_1 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 20 610 0 0 {name=l24_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 670 0 0 {name=l24_0 sig_type=std_logic lab=sun}
+C {lab_pin.sym} -20 640 0 1 {name=l24_1 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 20 610 0 0 {name=l24_2 sig_type=std_logic lab=suph}
 C {lab_pin.sym} 20 640 0 0 {name=l24_3 sig_type=std_logic lab=vdd}
-T {PMOS cascodes off} 60 680 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 640 0 0 {name=Mpdbnc
+T {weak, loses to the detector once vbnc is up} 60 680 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 640 0 0 {name=Msdn
 model=sg13_lv_nmos
 spiceprefix=X
-w=1u
-l=0.13u
+w=2u
+l=0.5u
 ng=1
 m=1}
-C {lab_pin.sym} 540 610 0 0 {name=l25_0 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 500 640 0 1 {name=l25_1 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 540 610 0 0 {name=l25_0 sig_type=std_logic lab=sun}
+C {lab_pin.sym} 500 640 0 1 {name=l25_1 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 540 670 0 0 {name=l25_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 640 0 0 {name=l25_3 sig_type=std_logic lab=vss}
-T {NMOS cascodes off} 580 680 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 640 0 0 {name=Mpdcm
+T {vbnc detector} 580 680 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 640 0 0 {name=Msupd
 model=sg13_lv_nmos
 spiceprefix=X
 w=1u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 1060 610 0 0 {name=l26_0 sig_type=std_logic lab=vcmref}
+C {lab_pin.sym} 1060 610 0 0 {name=l26_0 sig_type=std_logic lab=sun}
 C {lab_pin.sym} 1020 640 0 1 {name=l26_1 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1060 670 0 0 {name=l26_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 640 0 0 {name=l26_3 sig_type=std_logic lab=vss}
-T {common-mode sinks off} 1100 680 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1560 640 0 0 {name=Ccwvbp
+T {no pull in power-down} 1100 680 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 640 0 0 {name=Msu
+model=sg13_lv_nmos
+spiceprefix=X
+w=1u
+l=1u
+ng=1
+m=1}
+C {lab_pin.sym} 1580 610 0 0 {name=l27_0 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1540 640 0 1 {name=l27_1 sig_type=std_logic lab=sun}
+C {lab_pin.sym} 1580 670 0 0 {name=l27_2 sig_type=std_logic lab=suf}
+C {lab_pin.sym} 1580 640 0 0 {name=l27_3 sig_type=std_logic lab=vss}
+T {start-up pull on the PMOS reference} 1620 680 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 640 0 0 {name=Msuf
+model=sg13_lv_nmos
+spiceprefix=X
+w=1u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 2100 610 0 0 {name=l28_0 sig_type=std_logic lab=suf}
+C {lab_pin.sym} 2060 640 0 1 {name=l28_1 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 2100 670 0 0 {name=l28_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 640 0 0 {name=l28_3 sig_type=std_logic lab=vss}
+T {footer} 2140 680 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 640 0 0 {name=Mpdbp
+model=sg13_lv_pmos
+spiceprefix=X
+w=1u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 2620 670 0 0 {name=l29_0 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2580 640 0 1 {name=l29_1 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 2620 610 0 0 {name=l29_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 640 0 0 {name=l29_3 sig_type=std_logic lab=vdd}
+T {PMOS mirrors off} 2660 680 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=Mpdbpc
+model=sg13_lv_pmos
+spiceprefix=X
+w=1u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 20 830 0 0 {name=l30_0 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} -20 800 0 1 {name=l30_1 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 20 770 0 0 {name=l30_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 800 0 0 {name=l30_3 sig_type=std_logic lab=vdd}
+T {PMOS cascodes off} 60 840 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=Mpdbnc
+model=sg13_lv_nmos
+spiceprefix=X
+w=1u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 540 770 0 0 {name=l31_0 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 500 800 0 1 {name=l31_1 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 540 830 0 0 {name=l31_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 800 0 0 {name=l31_3 sig_type=std_logic lab=vss}
+T {NMOS cascodes off} 580 840 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=Mpdcm
+model=sg13_lv_nmos
+spiceprefix=X
+w=1u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 1060 770 0 0 {name=l32_0 sig_type=std_logic lab=vcmref}
+C {lab_pin.sym} 1020 800 0 1 {name=l32_1 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1060 830 0 0 {name=l32_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 800 0 0 {name=l32_3 sig_type=std_logic lab=vss}
+T {common-mode sinks off} 1100 840 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1560 800 0 0 {name=Ccwvbp
 value=8f
 m=1}
-C {lab_pin.sym} 1560 610 0 0 {name=l27_0 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1560 670 0 0 {name=l27_1 sig_type=std_logic lab=vss}
-T {wire load, long route to the OTA} 1620 680 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2080 640 0 0 {name=Ccwibias
-value=8f
-m=1}
-C {lab_pin.sym} 2080 610 0 0 {name=l28_0 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 2080 670 0 0 {name=l28_1 sig_type=std_logic lab=vss}
-T {wire load, long route to the OTA} 2140 680 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2600 640 0 0 {name=Ccwvbnc
-value=4f
-m=1}
-C {lab_pin.sym} 2600 610 0 0 {name=l29_0 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 2600 670 0 0 {name=l29_1 sig_type=std_logic lab=vss}
-T {wire load} 2660 680 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 0 800 0 0 {name=Ccwvbpc
-value=4f
-m=1}
-C {lab_pin.sym} 0 770 0 0 {name=l30_0 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 0 830 0 0 {name=l30_1 sig_type=std_logic lab=vss}
-T {wire load} 60 840 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 520 800 0 0 {name=Ccwvlo
-value=4f
-m=1}
-C {lab_pin.sym} 520 770 0 0 {name=l31_0 sig_type=std_logic lab=vlo}
-C {lab_pin.sym} 520 830 0 0 {name=l31_1 sig_type=std_logic lab=vss}
-T {wire load} 580 840 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1040 800 0 0 {name=Ccwvhi
-value=4f
-m=1}
-C {lab_pin.sym} 1040 770 0 0 {name=l32_0 sig_type=std_logic lab=vhi}
-C {lab_pin.sym} 1040 830 0 0 {name=l32_1 sig_type=std_logic lab=vss}
-T {wire load} 1100 840 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1560 800 0 0 {name=Ccwvcmref
-value=4f
-m=1}
-C {lab_pin.sym} 1560 770 0 0 {name=l33_0 sig_type=std_logic lab=vcmref}
+C {lab_pin.sym} 1560 770 0 0 {name=l33_0 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1560 830 0 0 {name=l33_1 sig_type=std_logic lab=vss}
-T {wire load} 1620 840 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2080 800 0 0 {name=Ccwvx
+T {wire load, long route to the OTA} 1620 840 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 2080 800 0 0 {name=Ccwibias
+value=8f
+m=1}
+C {lab_pin.sym} 2080 770 0 0 {name=l34_0 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2080 830 0 0 {name=l34_1 sig_type=std_logic lab=vss}
+T {wire load, long route to the OTA} 2140 840 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 2600 800 0 0 {name=Ccwvbnc
+value=4f
+m=1}
+C {lab_pin.sym} 2600 770 0 0 {name=l35_0 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 2600 830 0 0 {name=l35_1 sig_type=std_logic lab=vss}
+T {wire load} 2660 840 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 0 960 0 0 {name=Ccwvbpc
+value=4f
+m=1}
+C {lab_pin.sym} 0 930 0 0 {name=l36_0 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 0 990 0 0 {name=l36_1 sig_type=std_logic lab=vss}
+T {wire load} 60 1000 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 520 960 0 0 {name=Ccwvlo
+value=4f
+m=1}
+C {lab_pin.sym} 520 930 0 0 {name=l37_0 sig_type=std_logic lab=vlo}
+C {lab_pin.sym} 520 990 0 0 {name=l37_1 sig_type=std_logic lab=vss}
+T {wire load} 580 1000 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1040 960 0 0 {name=Ccwvhi
+value=4f
+m=1}
+C {lab_pin.sym} 1040 930 0 0 {name=l38_0 sig_type=std_logic lab=vhi}
+C {lab_pin.sym} 1040 990 0 0 {name=l38_1 sig_type=std_logic lab=vss}
+T {wire load} 1100 1000 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1560 960 0 0 {name=Ccwvcmref
+value=4f
+m=1}
+C {lab_pin.sym} 1560 930 0 0 {name=l39_0 sig_type=std_logic lab=vcmref}
+C {lab_pin.sym} 1560 990 0 0 {name=l39_1 sig_type=std_logic lab=vss}
+T {wire load} 1620 1000 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 2080 960 0 0 {name=Ccwvx
 value=6f
 m=1}
-C {lab_pin.sym} 2080 770 0 0 {name=l34_0 sig_type=std_logic lab=vx}
-C {lab_pin.sym} 2080 830 0 0 {name=l34_1 sig_type=std_logic lab=vss}
-T {wire load} 2140 840 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 2080 930 0 0 {name=l40_0 sig_type=std_logic lab=vx}
+C {lab_pin.sym} 2080 990 0 0 {name=l40_1 sig_type=std_logic lab=vss}
+T {wire load} 2140 1000 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 2600 960 0 0 {name=Ccwsun
+value=2f
+m=1}
+C {lab_pin.sym} 2600 930 0 0 {name=l41_0 sig_type=std_logic lab=sun}
+C {lab_pin.sym} 2600 990 0 0 {name=l41_1 sig_type=std_logic lab=vss}
+T {wire load} 2660 1000 0 0 0.2 0.2 {layer=8}

@@ -787,183 +787,135 @@ C {lab_pin.sym} 1540 1600 0 1 {name=l63_1 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 1580 1570 0 0 {name=l63_2 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1580 1600 0 0 {name=l63_3 sig_type=std_logic lab=vdd}
 T {output to vcm} 1620 1640 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1600 0 0 {name=Mpdsp
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1600 0 0 {name=Mpdgnp
 model=sg13_lv_nmos
 spiceprefix=X
 w=1u
-l=0.5u
+l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 2100 1570 0 0 {name=l64_0 sig_type=std_logic lab=sump}
+C {lab_pin.sym} 2100 1570 0 0 {name=l64_0 sig_type=std_logic lab=gatenp}
 C {lab_pin.sym} 2060 1600 0 1 {name=l64_1 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 2100 1630 0 0 {name=l64_2 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 2100 1630 0 0 {name=l64_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2100 1600 0 0 {name=l64_3 sig_type=std_logic lab=vss}
-T {summing node to vcm} 2140 1640 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1600 0 0 {name=Mpdspb
-model=sg13_lv_pmos
-spiceprefix=X
-w=1u
-l=0.5u
-ng=1
-m=1}
-C {lab_pin.sym} 2620 1630 0 0 {name=l65_0 sig_type=std_logic lab=sump}
-C {lab_pin.sym} 2580 1600 0 1 {name=l65_1 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 2620 1570 0 0 {name=l65_2 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 2620 1600 0 0 {name=l65_3 sig_type=std_logic lab=vdd}
-T {summing node to vcm} 2660 1640 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=Mpdsn
+T {cascode off} 2140 1640 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1600 0 0 {name=Mpdgnn
 model=sg13_lv_nmos
 spiceprefix=X
 w=1u
-l=0.5u
+l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 20 1730 0 0 {name=l66_0 sig_type=std_logic lab=sumn}
-C {lab_pin.sym} -20 1760 0 1 {name=l66_1 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 20 1790 0 0 {name=l66_2 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 20 1760 0 0 {name=l66_3 sig_type=std_logic lab=vss}
-T {summing node to vcm} 60 1800 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1760 0 0 {name=Mpdsnb
+C {lab_pin.sym} 2620 1570 0 0 {name=l65_0 sig_type=std_logic lab=gatenn}
+C {lab_pin.sym} 2580 1600 0 1 {name=l65_1 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2620 1630 0 0 {name=l65_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 1600 0 0 {name=l65_3 sig_type=std_logic lab=vss}
+T {cascode off} 2660 1640 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=Mpdgpp
 model=sg13_lv_pmos
 spiceprefix=X
 w=1u
-l=0.5u
+l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 540 1790 0 0 {name=l67_0 sig_type=std_logic lab=sumn}
+C {lab_pin.sym} 20 1790 0 0 {name=l66_0 sig_type=std_logic lab=gatepp}
+C {lab_pin.sym} -20 1760 0 1 {name=l66_1 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 20 1730 0 0 {name=l66_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1760 0 0 {name=l66_3 sig_type=std_logic lab=vdd}
+T {cascode off} 60 1800 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1760 0 0 {name=Mpdgpn
+model=sg13_lv_pmos
+spiceprefix=X
+w=1u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 540 1790 0 0 {name=l67_0 sig_type=std_logic lab=gatepn}
 C {lab_pin.sym} 500 1760 0 1 {name=l67_1 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 540 1730 0 0 {name=l67_2 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 540 1730 0 0 {name=l67_2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 1760 0 0 {name=l67_3 sig_type=std_logic lab=vdd}
-T {summing node to vcm} 580 1800 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1760 0 0 {name=Mpdgnp
-model=sg13_lv_nmos
-spiceprefix=X
-w=1u
-l=0.13u
-ng=1
-m=1}
-C {lab_pin.sym} 1060 1730 0 0 {name=l68_0 sig_type=std_logic lab=gatenp}
-C {lab_pin.sym} 1020 1760 0 1 {name=l68_1 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1060 1790 0 0 {name=l68_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 1760 0 0 {name=l68_3 sig_type=std_logic lab=vss}
-T {cascode off} 1100 1800 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1760 0 0 {name=Mpdgnn
-model=sg13_lv_nmos
-spiceprefix=X
-w=1u
-l=0.13u
-ng=1
-m=1}
-C {lab_pin.sym} 1580 1730 0 0 {name=l69_0 sig_type=std_logic lab=gatenn}
-C {lab_pin.sym} 1540 1760 0 1 {name=l69_1 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1580 1790 0 0 {name=l69_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 1760 0 0 {name=l69_3 sig_type=std_logic lab=vss}
-T {cascode off} 1620 1800 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1760 0 0 {name=Mpdgpp
-model=sg13_lv_pmos
-spiceprefix=X
-w=1u
-l=0.13u
-ng=1
-m=1}
-C {lab_pin.sym} 2100 1790 0 0 {name=l70_0 sig_type=std_logic lab=gatepp}
-C {lab_pin.sym} 2060 1760 0 1 {name=l70_1 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 2100 1730 0 0 {name=l70_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2100 1760 0 0 {name=l70_3 sig_type=std_logic lab=vdd}
-T {cascode off} 2140 1800 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1760 0 0 {name=Mpdgpn
-model=sg13_lv_pmos
-spiceprefix=X
-w=1u
-l=0.13u
-ng=1
-m=1}
-C {lab_pin.sym} 2620 1790 0 0 {name=l71_0 sig_type=std_logic lab=gatepn}
-C {lab_pin.sym} 2580 1760 0 1 {name=l71_1 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 2620 1730 0 0 {name=l71_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2620 1760 0 0 {name=l71_3 sig_type=std_logic lab=vdd}
-T {cascode off} 2660 1800 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 0 1920 0 0 {name=Ccwoutp
+T {cascode off} 580 1800 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1040 1760 0 0 {name=Ccwoutp
 value=6f
 m=1}
-C {lab_pin.sym} 0 1890 0 0 {name=l72_0 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1040 1730 0 0 {name=l68_0 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1040 1790 0 0 {name=l68_1 sig_type=std_logic lab=vss}
+T {wire load} 1100 1800 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1560 1760 0 0 {name=Ccwoutn
+value=6f
+m=1}
+C {lab_pin.sym} 1560 1730 0 0 {name=l69_0 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1560 1790 0 0 {name=l69_1 sig_type=std_logic lab=vss}
+T {wire load} 1620 1800 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 2080 1760 0 0 {name=Ccwsump
+value=3f
+m=1}
+C {lab_pin.sym} 2080 1730 0 0 {name=l70_0 sig_type=std_logic lab=sump}
+C {lab_pin.sym} 2080 1790 0 0 {name=l70_1 sig_type=std_logic lab=vss}
+T {wire load} 2140 1800 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 2600 1760 0 0 {name=Ccwsumn
+value=3f
+m=1}
+C {lab_pin.sym} 2600 1730 0 0 {name=l71_0 sig_type=std_logic lab=sumn}
+C {lab_pin.sym} 2600 1790 0 0 {name=l71_1 sig_type=std_logic lab=vss}
+T {wire load} 2660 1800 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 0 1920 0 0 {name=Ccwfoldp
+value=4f
+m=1}
+C {lab_pin.sym} 0 1890 0 0 {name=l72_0 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 0 1950 0 0 {name=l72_1 sig_type=std_logic lab=vss}
 T {wire load} 60 1960 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 520 1920 0 0 {name=Ccwoutn
-value=6f
+C {capa.sym} 520 1920 0 0 {name=Ccwfoldn
+value=4f
 m=1}
-C {lab_pin.sym} 520 1890 0 0 {name=l73_0 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 520 1890 0 0 {name=l73_0 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 520 1950 0 0 {name=l73_1 sig_type=std_logic lab=vss}
 T {wire load} 580 1960 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1040 1920 0 0 {name=Ccwsump
+C {capa.sym} 1040 1920 0 0 {name=Ccwloadp
 value=3f
 m=1}
-C {lab_pin.sym} 1040 1890 0 0 {name=l74_0 sig_type=std_logic lab=sump}
+C {lab_pin.sym} 1040 1890 0 0 {name=l74_0 sig_type=std_logic lab=loadp}
 C {lab_pin.sym} 1040 1950 0 0 {name=l74_1 sig_type=std_logic lab=vss}
 T {wire load} 1100 1960 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1560 1920 0 0 {name=Ccwsumn
+C {capa.sym} 1560 1920 0 0 {name=Ccwloadn
 value=3f
 m=1}
-C {lab_pin.sym} 1560 1890 0 0 {name=l75_0 sig_type=std_logic lab=sumn}
+C {lab_pin.sym} 1560 1890 0 0 {name=l75_0 sig_type=std_logic lab=loadn}
 C {lab_pin.sym} 1560 1950 0 0 {name=l75_1 sig_type=std_logic lab=vss}
 T {wire load} 1620 1960 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2080 1920 0 0 {name=Ccwfoldp
-value=4f
+C {capa.sym} 2080 1920 0 0 {name=Ccwtail
+value=3f
 m=1}
-C {lab_pin.sym} 2080 1890 0 0 {name=l76_0 sig_type=std_logic lab=foldp}
+C {lab_pin.sym} 2080 1890 0 0 {name=l76_0 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2080 1950 0 0 {name=l76_1 sig_type=std_logic lab=vss}
 T {wire load} 2140 1960 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2600 1920 0 0 {name=Ccwfoldn
-value=4f
+C {capa.sym} 2600 1920 0 0 {name=Ccwgatenp
+value=3f
 m=1}
-C {lab_pin.sym} 2600 1890 0 0 {name=l77_0 sig_type=std_logic lab=foldn}
+C {lab_pin.sym} 2600 1890 0 0 {name=l77_0 sig_type=std_logic lab=gatenp}
 C {lab_pin.sym} 2600 1950 0 0 {name=l77_1 sig_type=std_logic lab=vss}
 T {wire load} 2660 1960 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 0 2080 0 0 {name=Ccwloadp
+C {capa.sym} 0 2080 0 0 {name=Ccwgatenn
 value=3f
 m=1}
-C {lab_pin.sym} 0 2050 0 0 {name=l78_0 sig_type=std_logic lab=loadp}
+C {lab_pin.sym} 0 2050 0 0 {name=l78_0 sig_type=std_logic lab=gatenn}
 C {lab_pin.sym} 0 2110 0 0 {name=l78_1 sig_type=std_logic lab=vss}
 T {wire load} 60 2120 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 520 2080 0 0 {name=Ccwloadn
+C {capa.sym} 520 2080 0 0 {name=Ccwgatepp
 value=3f
 m=1}
-C {lab_pin.sym} 520 2050 0 0 {name=l79_0 sig_type=std_logic lab=loadn}
+C {lab_pin.sym} 520 2050 0 0 {name=l79_0 sig_type=std_logic lab=gatepp}
 C {lab_pin.sym} 520 2110 0 0 {name=l79_1 sig_type=std_logic lab=vss}
 T {wire load} 580 2120 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1040 2080 0 0 {name=Ccwtail
+C {capa.sym} 1040 2080 0 0 {name=Ccwgatepn
 value=3f
 m=1}
-C {lab_pin.sym} 1040 2050 0 0 {name=l80_0 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1040 2050 0 0 {name=l80_0 sig_type=std_logic lab=gatepn}
 C {lab_pin.sym} 1040 2110 0 0 {name=l80_1 sig_type=std_logic lab=vss}
 T {wire load} 1100 2120 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1560 2080 0 0 {name=Ccwgatenp
-value=3f
-m=1}
-C {lab_pin.sym} 1560 2050 0 0 {name=l81_0 sig_type=std_logic lab=gatenp}
-C {lab_pin.sym} 1560 2110 0 0 {name=l81_1 sig_type=std_logic lab=vss}
-T {wire load} 1620 2120 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2080 2080 0 0 {name=Ccwgatenn
-value=3f
-m=1}
-C {lab_pin.sym} 2080 2050 0 0 {name=l82_0 sig_type=std_logic lab=gatenn}
-C {lab_pin.sym} 2080 2110 0 0 {name=l82_1 sig_type=std_logic lab=vss}
-T {wire load} 2140 2120 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2600 2080 0 0 {name=Ccwgatepp
-value=3f
-m=1}
-C {lab_pin.sym} 2600 2050 0 0 {name=l83_0 sig_type=std_logic lab=gatepp}
-C {lab_pin.sym} 2600 2110 0 0 {name=l83_1 sig_type=std_logic lab=vss}
-T {wire load} 2660 2120 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 0 2240 0 0 {name=Ccwgatepn
-value=3f
-m=1}
-C {lab_pin.sym} 0 2210 0 0 {name=l84_0 sig_type=std_logic lab=gatepn}
-C {lab_pin.sym} 0 2270 0 0 {name=l84_1 sig_type=std_logic lab=vss}
-T {wire load} 60 2280 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 520 2240 0 0 {name=Ccwcmc
+C {capa.sym} 1560 2080 0 0 {name=Ccwcmc
 value=4f
 m=1}
-C {lab_pin.sym} 520 2210 0 0 {name=l85_0 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 520 2270 0 0 {name=l85_1 sig_type=std_logic lab=vss}
-T {wire load} 580 2280 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 1560 2050 0 0 {name=l81_0 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 1560 2110 0 0 {name=l81_1 sig_type=std_logic lab=vss}
+T {wire load} 1620 2120 0 0 0.2 0.2 {layer=8}

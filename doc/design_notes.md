@@ -22,3 +22,48 @@ Design failures met on the way, each with its cause and fix. Figures name the be
 - **{vdd} is not expanded inside .control.** Every threshold that used it was invalid and every measurement
   failed. Benches take the supply from the saved ``v(vdd)`` or use a fixed logic threshold of 0.5 V, which
   suits every corner.
+
+## Amplifier and bias
+
+These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota_gbw``, ``loop``, ``noise``).
+
+- **Supply current 318 uA, mirrors 27% high.** The NMOS feeding each PMOS diode sat at 0.68 V against 0.27 V on
+  the input diode, and DIBL at L = 1 um in weak inversion raised its current. NMOS cascodes (gate vbnc) on the
+  mirrors that feed diodes brought the total to 241 uA.
+- **Narrow-width threshold rise.** NMOS at 5u/1u carried 3.4 uA instead of 4.7 uA, so the booster cascode legs
+  ran at 1 uA and the CM replica was wrong. The booster sinks are now 6.5 um wide and the replica uses devices
+  of at least 10 um.
+- **Output common mode 28 mV low.** The first replica had a fixed sink share behind an NMOS cascode forced into
+  triode. The whole sink now sits under cmc, and the replica is a cascoded PMOS into a single diode. The CM
+  error is within 2.4 mV.
+- **Output common mode 15 to 22 mV off in track.** Channel charge of the phi2 switch on cmc was multiplied by
+  the ratio of cmc's capacitance to the sense capacitors. NMOS-only switches on the cmc side with 0.8 times
+  dummies now leave about 4 mV.
+- **Booster phase margin 43 to 50 degrees.** Unity gain sat near 100 MHz. 97 fF of cap_cmim at each booster
+  output moved it to 33 to 45 MHz, with at least 64.8 degrees.
+- **Outputs ran to a rail with only cmc preset.** With cmc held the CM loop is open. The preset clamps the
+  outputs to vcm as well.
+- **OTA noise share over its 75 uV budget** (88.5 uV at tt, 104 uV at ff_hot, ``noise`` bench). The input
+  pair's thermal noise is about half of it. With this load and a feedback factor of 0.22 the share is close to
+  its floor; the whole-stage row of 150 uV is met at every corner.
+
+## Stage integration
+
+- **The bias did not start after power-down** (first ``stage`` run: 0.03 mW, every residue near zero). The
+  PMOS reference is cascoded by vbnc, and vbnc is made from the PMOS reference, so both can rest at zero
+  current. The block benches started from an operating point with the bias on and never saw it. A weak
+  start-up pull on vbp, released by a detector on vbnc and footed in power-down, fixes it.
+- **The OTA booster sinks were left unbiased.** The OTA's vbn input is the bias diode at ibias itself; it had
+  been wired to a net of its own in the MDAC netlist.
+- **Summing nodes floated to 0.7 V before the first track.** They were clamped to vcm only in power-down and
+  then floated while the phases were parked. At the first phi1a their charge lifted vx to 0.6 V through its
+  32 kOhm source, and the PMOS input pair lost its headroom. phi1a is now parked high while run is low, so
+  the top-plate switches hold the summing nodes at vx through power-down and wake-up, and the OTA no longer
+  clamps them.
+- **The CMFB preset outlasted the first conversions.** The preset clamps the outputs to vcm, so a hold under
+  preset gives no residue. The preset now covers the synchroniser cycles only and ends as the first track
+  begins.
+- **The operating point of the whole stage failed** (gmin and source stepping, then a slow transient
+  operating point of about 60 s). Nodes behind open switches have no DC path. A 10 GOhm shunt on every node
+  (rshunt) lets gmin stepping converge in a few seconds; it leaks 55 pA at 0.55 V, far below anything
+  measured. The power-down bench keeps 1 TOhm, so that the shunts add at most a few nA to its current.
