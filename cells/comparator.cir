@@ -27,7 +27,9 @@ XMdnn thn phi2b thn vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 ; same area as XMtnn
 XMdnp thn phi2 thn vdd sg13_lv_pmos w=10u l=0.5u ng=1 m=1 ; same area as XMtnp
 
 * LATCH
-XMtail s clkc vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 ; strong tail for a fast start at ss_cold
+* The tail is kept weak on purpose. A strong tail pulls ip and in to ground within 0.2 ns, before op and on
+* have split, and the decision is then set by kickback and load asymmetry rather than by the plates.
+XMtail s clkc vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; slow pair discharge, op and on split before ip and in collapse
 XMip ip tp s vss sg13_lv_nmos w=6u l=0.35u ng=1 m=1 ; 2.1 um2, offset against gate charge kicked through the plates
 XMin in tn s vss sg13_lv_nmos w=6u l=0.35u ng=1 m=1 ; 2.1 um2, offset against gate charge kicked through the plates
 XMxnp op on ip vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1 ; 2 um2, latch offset well below the pair's
@@ -43,10 +45,10 @@ XMrin in clkc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; precharge within the 
 * After dl the undecided latch is pulled to qb through a stack that only conducts while on is still high,
 * so a latch that has already chosen q is left alone. The stack returns through the tail, so a late dl
 * draws nothing once clkc is low. The mirror stack on on keeps both outputs equally loaded.
-XMdf1 op dl df vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; tips a balanced latch within a few ns
-XMdf2 df on s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; off once on has fallen
-XMdm1 on vss dm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; load match for XMdf1, always off
-XMdm2 dm op s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; load match for XMdf2
+XMdf1 op dl df vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; outweighs a few mV of input against the weak tail
+XMdf2 df on s vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; off once on has fallen
+XMdm1 on vss dm vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; load match for XMdf1, always off
+XMdm2 dm op s vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; load match for XMdf2
 
 * DECISION DETECTORS
 * Low switching threshold, so a latch hanging at mid-rail reads as undecided.

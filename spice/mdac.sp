@@ -31,6 +31,12 @@ Xdac_n3 bn5 vrefp vrefm qb3 q3 phi2 phi2b vdd vss dac_switch
 Xdac_n4 bn6 vrefp vrefm qb4 q4 phi2 phi2b vdd vss dac_switch
 Xdac_n5 bn7 vrefp vrefm qb5 q5 phi2 phi2b vdd vss dac_switch
 
+* REFERENCE DECOUPLING
+* Twelve plates land on the references at once at the start of hold, so each
+* reference pin is decoupled on chip.
+XCrefp vrefp vss cap_cmim w=36u l=36u m=1
+XCrefm vrefm vss cap_cmim w=36u l=36u m=1
+
 * AMPLIFIER
 * The booster sense ports are split out only so that the loop bench can break
 * each booster loop; here each senses its own cascode source. The NMOS sinks

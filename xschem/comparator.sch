@@ -189,15 +189,15 @@ T {same area as XMtnp} 580 360 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 320 0 0 {name=Mtail
 model=sg13_lv_nmos
 spiceprefix=X
-w=4u
-l=0.13u
+w=1u
+l=0.5u
 ng=1
 m=1}
 C {lab_pin.sym} 1060 290 0 0 {name=l14_0 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1020 320 0 1 {name=l14_1 sig_type=std_logic lab=clkc}
 C {lab_pin.sym} 1060 350 0 0 {name=l14_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 320 0 0 {name=l14_3 sig_type=std_logic lab=vss}
-T {strong tail for a fast start at ss_cold} 1100 360 0 0 0.2 0.2 {layer=8}
+T {slow pair discharge, op and on split before ip and in collapse} 1100 360 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 320 0 0 {name=Mip
 model=sg13_lv_nmos
 spiceprefix=X
@@ -321,7 +321,7 @@ T {precharge within the 2 ns non-overlap} 60 680 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 640 0 0 {name=Mdf1
 model=sg13_lv_nmos
 spiceprefix=X
-w=0.5u
+w=2u
 l=0.13u
 ng=1
 m=1}
@@ -329,11 +329,11 @@ C {lab_pin.sym} 540 610 0 0 {name=l25_0 sig_type=std_logic lab=op}
 C {lab_pin.sym} 500 640 0 1 {name=l25_1 sig_type=std_logic lab=dl}
 C {lab_pin.sym} 540 670 0 0 {name=l25_2 sig_type=std_logic lab=df}
 C {lab_pin.sym} 540 640 0 0 {name=l25_3 sig_type=std_logic lab=vss}
-T {tips a balanced latch within a few ns} 580 680 0 0 0.2 0.2 {layer=8}
+T {outweighs a few mV of input against the weak tail} 580 680 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 640 0 0 {name=Mdf2
 model=sg13_lv_nmos
 spiceprefix=X
-w=0.5u
+w=2u
 l=0.13u
 ng=1
 m=1}
@@ -345,7 +345,7 @@ T {off once on has fallen} 1100 680 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 640 0 0 {name=Mdm1
 model=sg13_lv_nmos
 spiceprefix=X
-w=0.5u
+w=2u
 l=0.13u
 ng=1
 m=1}
@@ -357,7 +357,7 @@ T {load match for XMdf1, always off} 1620 680 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 640 0 0 {name=Mdm2
 model=sg13_lv_nmos
 spiceprefix=X
-w=0.5u
+w=2u
 l=0.13u
 ng=1
 m=1}
