@@ -66,6 +66,5 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata stage.txt v(vinp) v(vinn) v(xdut.phi1a) v(ph2ao) v(resp) v(resn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) vdd#branch
-rusage totcputime
 .endc
 .end

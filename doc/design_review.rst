@@ -49,7 +49,7 @@ such items stand in ``signoff/pending``.
    * - R6
      - Power-down needed a running clock, and the flops were undefined at supply power-up.
      - Serious
-     - enable low clears every sequencer flop asynchronously and drives pd directly; the phases are released
+     - enable low clears every sequencer flop asynchronously and drives pd directly. The phases are released
        by the second synchroniser flop, which changes only after a rising clk edge.
      - ``wake`` bench (clk stopped high and low, wake cut short before ready). Pending: the Icarus reset
        test with clk stopped, the supply ramp with enable low, and the logic fault.
@@ -69,7 +69,8 @@ such items stand in ``signoff/pending``.
      - The CPU budget had no run count.
      - Serious
      - Budget kept in stage cycles (stage 25, mismatch 21 per sample, wake 25), only measured nodes saved.
-     - The measured CPU time per cycle and the device count are recorded in the README.
+     - The README records 35 CPU seconds per stage cycle at tt and 1168 transistors in the stage bench; the
+       whole CI run took about 40 minutes on 8 cores.
    * - R10
      - The model-agreement row had no room for model noise or unmodelled errors.
      - Serious
@@ -94,8 +95,8 @@ such items stand in ``signoff/pending``.
      - A metastable comparator floated a DAC plate through hold.
      - Minor
      - Forced default 10 ns into hold (dl), and reference switches that never close together.
-     - ``comparator`` bench (late decision lands on the default) and the last ``stage`` conversion, exactly
-       on the +50 mV threshold.
+     - ``comparator`` bench (late decision lands on the default; missed at ss_cold and listed) and the last
+       ``stage`` conversion, exactly on the +50 mV threshold.
    * - R15
      - Two supplies crossed levels at the power-down devices.
      - Minor
@@ -142,15 +143,16 @@ such items stand in ``signoff/pending``.
      - Serious
      - Decision and default are resolved once, in one latch per comparator that cannot change again during
        that hold; both DAC plates and d are driven from it.
-     - ``comparator`` bench (late decision) and the on-threshold ``stage`` conversion, whose residue is
-       judged against the code the stage gave.
+     - ``comparator`` bench (late decision, missed at ss_cold and listed) and the on-threshold ``stage``
+       conversion, whose residue is judged against the code the stage gave.
    * - S2
      - A fast input reaches the comparators and the MDAC through different time constants and edges.
      - Serious
      - Both paths sample at the falling edge of phi1a, and the comparator input switches sit on the
        sample_switch gate of their side with small time constants.
-     - ``switch_track`` bench (tracking error at 2.5 MHz full scale). Pending: near-Nyquist conversions
-       on transistors, and the skew term in the model.
+     - ``switch_track`` bench, run while designing and not by CI, as no row reads it: the two paths track
+       a 2.5 MHz full-scale sine within 0.13 mV of each other at ss_cold, about 0.04 ns. Pending:
+       near-Nyquist conversions on transistors, and the skew term in the model.
    * - S3
      - The back end had no pin to time its residue sample by.
      - Serious

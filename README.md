@@ -22,7 +22,32 @@ around a gain-boosted folded-cascode OTA. It runs from one 1.08 to 1.32 V supply
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (leaves with estimated wire loads, no extracted layout) and from
+one run of `make test` (`signoff run signoff/metmdac.toml`) on 2026-12-20, the run that the open items in
+`signoff/pending` were written from. The verdict of that run, with the list below, is SIGNOFF OPEN.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Conversions with a wrong bit or a residue error over 1.6 mV (24 conversions) | 0 | 0 | run stops at 3.1 us, 0 in 14 | run stops at 1.7 us, 0 in 7 |
+| Residue error at end of hold | 1.6 mV | 0.18 mV | not finished | not finished |
+| Active power at 5 MS/s | 1.2 mW | 0.331 mW | | |
+| Differential loop phase margin, hold | 60 deg | 82.5 deg | 84.0 deg | 80.9 deg |
+| Common-mode loop phase margin, worse of hold and track | 60 deg | 74.1 deg | 73.7 deg | 74.2 deg |
+| Worst booster phase margin | 60 deg | 66.3 deg | 66.7 deg | 65.8 deg |
+| Input-referred noise, .noise plus kT/C (an estimate) | 150 uV | 111.5 uV | 99.4 uV | 127.7 uV |
+| Ready after enable, from the DC power-down state | 2 us | 1.55 us | 1.55 us | run stops before ready |
+| First residue after ready | 1.6 mV | 0.15 mV | 0.11 mV | run stops before ready |
+| Power-down current, bias and clocks off | 5 uA | | | 1.12 uA |
+| Monte Carlo at ss_cold, 20 samples, largest residue | 400 mV | | 6 samples finish, 381 to 386 mV | |
+
+The stage-level transients at ss_cold and ff_hot, and 14 of the 20 Monte Carlo samples, stop with "timestep
+too small" at vrefp a few ns into a hold. Their rows, the comparator rows that are still missed, the planted
+fault whose run stops the same way, and every part not built yet (model, converter, sequencer bench, flow,
+core layout) stand in `signoff/pending` with their figures and reasons.
+
+The stage bench has 1108 transistors, 75 MIM capacitors and 25 rppd resistors in the macro, and 60 more
+transistors in the bench's clock buffers, next-stage sampler and code loads. At tt one 200 ns stage cycle
+took 35 s of one thread in that run (888 s for the 25-cycle bench, operating point included).
 
 ## Use
 
@@ -32,9 +57,11 @@ make stage    # the stage bench at tt, printing misses, residue error and power
 make test     # unit tests, then signoff run on every configuration in signoff/, then the open items
 ```
 
-`make test` needs the sign-off command `signoff` on the PATH, with ngspice, xschem and Yosys, and the IHP
-SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While items
-stand in `signoff/pending` the verdict is SIGNOFF OPEN.
+`make test` needs the sign-off command `signoff`, which the project uses for every check of its benches and
+is not part of the project, with ngspice, xschem and Yosys on the PATH and the IHP SG13G2 kit under
+`$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. While items
+stand in `signoff/pending` the verdict is SIGNOFF OPEN. `.ci/run` installs what the checks need and calls
+`make test`; the whole run took about 40 minutes on 8 cores.
 
 ## Ports
 

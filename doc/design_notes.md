@@ -67,3 +67,17 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   operating point of about 60 s). Nodes behind open switches have no DC path. A 10 GOhm shunt on every node
   (rshunt) lets gmin stepping converge in a few seconds; it leaks 55 pA at 0.55 V, far below anything
   measured. The power-down bench keeps 1 TOhm, so that the shunts add at most a few nA to its current.
+- **Comparator bits wrong at 15 mV from their thresholds in the stage** (three misses at tt, seven at
+  ss_cold, in the first ``stage`` runs). The latch tail (4u/0.13u) pulled both pair drains to ground within
+  0.2 ns, before the latch outputs had split, so 145 mV on the plates reached the outputs as about 80 mV and
+  kickback, load asymmetry and even the integration method decided the bit. The comparator's own bench, with
+  ideal phases, had hidden it. The tail is now 1u/0.5u, so the pair integrates before regeneration, and the
+  default stack is 2 um wide so that a late default still wins against the weaker tail. The stage gives no
+  miss at tt. The default test of the comparator bench now fails at ss_cold (``default_ok = 0``) and stays
+  listed.
+- **The stage transient stops with "timestep too small" at vrefp** at ss_cold and ff_hot, a few ns into some
+  holds, with trapezoidal and with gear integration, with 2 pF of reference decoupling, and with larger
+  iteration limits. The cause is not found yet, and the rows these runs feed stay listed.
+- **Stage runs cost 50 s per cycle** with gear at reltol 1e-4 and a 0.2 ns step ceiling. A 1 ns ceiling and
+  reltol 1e-3 move residues by under 0.05 mV on the same conversions and halve the cost; trapezoidal
+  integration was faster still but stopped more often, so gear is kept.
