@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Largest residue of the mismatch bench's trip search."""
-import os
 import sys
-from pathlib import Path
 
 import stage_measure as stage
 
@@ -49,19 +47,8 @@ def report(result, out):
 
 
 def main(argv):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = Path(argv[1]) if len(argv) > 1 else folder / "mismatch.txt"
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        result = measure(stage.read_record(path), vdd)
-    except KeyError:
-        sys.stderr.write("mismatch_measure: SIGNOFF_VDD is not set\n")
-        return 1
-    except (stage.RecordError, OSError) as error:
-        sys.stderr.write(f"mismatch_measure: {error}\n")
-        return 1
-    report(result, sys.stdout)
-    return 0
+    path = stage.record_path(argv, "mismatch.txt")
+    return stage.judge_record("mismatch_measure", path, stage.COLUMNS, measure, report)
 
 
 if __name__ == "__main__":

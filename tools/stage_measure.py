@@ -160,24 +160,33 @@ def report(result, out):
     out.write(f"power_mw = {result['power_mw']:.4f}\n")
 
 
+def record_path(argv, name):
+    """The record named on the command line, else NAME in $SIGNOFF_DIR."""
+    return Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / name
+
+
+def judge_record(program, path, columns, measure_record, report_result):
+    """Run one measurement on a record and print its figures; 1 on any failure."""
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        result = measure_record(read_record(path, columns), vdd)
+    except KeyError:
+        sys.stderr.write(f"{program}: SIGNOFF_VDD is not set\n")
+        return 1
+    except (RecordError, OSError) as error:
+        sys.stderr.write(f"{program}: {error}\n")
+        return 1
+    report_result(result, sys.stdout)
+    return 0
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Judge a stage bench record.")
     parser.add_argument("record", nargs="?", help="default: stage.txt in $SIGNOFF_DIR")
     parser.add_argument("--expect", type=int, help="number of conversions the bench makes")
     args = parser.parse_args(argv[1:])
     path = Path(args.record) if args.record else Path(os.environ.get("SIGNOFF_DIR", ".")) / "stage.txt"
-    expected = args.expect
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        result = measure(read_record(path), vdd, expected)
-    except KeyError:
-        sys.stderr.write("stage_measure: SIGNOFF_VDD is not set\n")
-        return 1
-    except (RecordError, OSError) as error:
-        sys.stderr.write(f"stage_measure: {error}\n")
-        return 1
-    report(result, sys.stdout)
-    return 0
+    return judge_record("stage_measure", path, COLUMNS, lambda data, vdd: measure(data, vdd, args.expect), report)
 
 
 if __name__ == "__main__":

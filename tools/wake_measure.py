@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Wake-up time, first residue and ready behaviour of a wake bench record."""
-import os
 import sys
-from pathlib import Path
 
 import stage_measure as stage
 
@@ -87,19 +85,8 @@ def report(result, out):
 
 
 def main(argv):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = Path(argv[1]) if len(argv) > 1 else folder / "wake.txt"
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        result = measure(stage.read_record(path, COLUMNS), vdd)
-    except KeyError:
-        sys.stderr.write("wake_measure: SIGNOFF_VDD is not set\n")
-        return 1
-    except (stage.RecordError, OSError) as error:
-        sys.stderr.write(f"wake_measure: {error}\n")
-        return 1
-    report(result, sys.stdout)
-    return 0
+    path = stage.record_path(argv, "wake.txt")
+    return stage.judge_record("wake_measure", path, COLUMNS, measure, report)
 
 
 if __name__ == "__main__":
