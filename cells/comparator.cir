@@ -45,7 +45,7 @@ XMrin in clkc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; precharge within the 
 * After dl the undecided latch is pulled to qb through a stack that only conducts while on is still high,
 * so a latch that has already chosen q is left alone. The stack returns through the tail, so a late dl
 * draws nothing once clkc is low. The mirror stack on on keeps both outputs equally loaded.
-XMdf1 op dl df vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; outweighs a few mV of input against the weak tail
+XMdf1 op dl df vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; meant to outweigh a few mV of input against the weak tail; too weak at ss_cold (default_ok = 0)
 XMdf2 df on s vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; off once on has fallen
 XMdm1 on vss dm vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; load match for XMdf1, always off
 XMdm2 dm op s vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; load match for XMdf2

@@ -68,7 +68,7 @@ such items stand in ``signoff/pending``.
    * - R9
      - The CPU budget had no run count.
      - Serious
-     - Budget kept in stage cycles (stage 25, mismatch 21 per sample, wake 25), only measured nodes saved.
+     - Budget kept in stage cycles (stage 25 and 5 ns, mismatch 21 per sample, wake 25), only measured nodes saved.
      - The README records 35 CPU seconds per stage cycle at tt and 1168 transistors in the stage bench; the
        whole CI run took about 40 minutes on 8 cores.
    * - R10

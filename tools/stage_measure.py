@@ -185,7 +185,7 @@ def main(argv):
     parser.add_argument("record", nargs="?", help="default: stage.txt in $SIGNOFF_DIR")
     parser.add_argument("--expect", type=int, help="number of conversions the bench makes")
     args = parser.parse_args(argv[1:])
-    path = Path(args.record) if args.record else Path(os.environ.get("SIGNOFF_DIR", ".")) / "stage.txt"
+    path = Path(args.record) if args.record else record_path([], "stage.txt")
     return judge_record("stage_measure", path, COLUMNS, lambda data, vdd: measure(data, vdd, args.expect), report)
 
 

@@ -329,7 +329,7 @@ C {lab_pin.sym} 540 610 0 0 {name=l25_0 sig_type=std_logic lab=op}
 C {lab_pin.sym} 500 640 0 1 {name=l25_1 sig_type=std_logic lab=dl}
 C {lab_pin.sym} 540 670 0 0 {name=l25_2 sig_type=std_logic lab=df}
 C {lab_pin.sym} 540 640 0 0 {name=l25_3 sig_type=std_logic lab=vss}
-T {outweighs a few mV of input against the weak tail} 580 680 0 0 0.2 0.2 {layer=8}
+T {meant to outweigh a few mV of input against the weak tail; too weak at ss_cold (default_ok = 0)} 580 680 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 640 0 0 {name=Mdf2
 model=sg13_lv_nmos
 spiceprefix=X

@@ -47,7 +47,7 @@ core layout) stand in `signoff/pending` with their figures and reasons.
 
 The stage bench has 1108 transistors, 75 MIM capacitors and 25 rppd resistors in the macro, and 60 more
 transistors in the bench's clock buffers, next-stage sampler and code loads. At tt one 200 ns stage cycle
-took 35 s of one thread in that run (888 s for the 25-cycle bench, operating point included).
+took 35 s of one thread in that run (888 s for the bench of 25 cycles and 5 ns, operating point included; the extra 5 ns reach the end of hold of the 24th conversion).
 
 ## Use
 
