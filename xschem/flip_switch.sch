@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {flip_switch: placed by tools/cir2sch.py from flip_switch.cir, do not edit} 0 -220 0 0 0.4 0.4 {}
 C {iopin.sym} -400 0 0 0 {name=p0 lab=cap}
 C {iopin.sym} -400 40 0 0 {name=p1 lab=out}
 C {iopin.sym} -400 80 0 0 {name=p2 lab=top}

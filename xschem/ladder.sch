@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {ladder: placed by tools/cir2sch.py from ladder.cir, do not edit} 0 -220 0 0 0.4 0.4 {}
 C {iopin.sym} -400 0 0 0 {name=p0 lab=vrefp}
 C {iopin.sym} -400 40 0 0 {name=p1 lab=vrefm}
 C {iopin.sym} -400 80 0 0 {name=p2 lab=t3}

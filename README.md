@@ -90,9 +90,9 @@ stand in `signoff/pending` the verdict is SIGNOFF OPEN. `.ci/run` installs what 
 
 ## Design
 
-- Leaves are entered as device lists in `cells/NAME.cir`, one subcircuit each with the reason for each size
-  beside the device. `tools/cir2sch.py` places each as an xschem schematic in `xschem/NAME.sch` (generated and
-  committed, with a test that they agree), and xschem netlists those schematics for every simulation.
+- Leaves are xschem schematics in `xschem/NAME.sch`, one subcircuit each with the reason for each size as
+  text beside the device, and xschem netlists them for every simulation. The drawn core blocks have a Magic Tcl
+  script each in `layout/`, which the build runs into `build/layout/`.
 - `spice/mdac.sp`, `spice/flash.sp` and `spice/metmdac.sp` are hand-written SPICE above the leaves.
 - `rtl/sequencer.sv` is synthesised by Yosys to sg13g2 standard cells, and `tools/verilog2spice.py` writes the
   gate netlist as SPICE in the kit's pin order, because Yosys's own SPICE writer guesses it.
