@@ -14,7 +14,7 @@ DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells layouts sequencer stage test pytest signoff pending clean
+.PHONY: all cells layouts sequencer stage solver-sweep test pytest signoff pending clean
 all: cells layouts sequencer
 
 # LEAVES
@@ -50,6 +50,27 @@ build/sequencer/sequencer.spice: build/sequencer/sequencer.v tools/verilog2spice
 # BENCHES
 stage: all
 	signoff sim signoff/metmdac.toml stage --corner tt
+
+# SOLVER SWEEP
+# Held-input stage runs of five conversions at every corner, outside CI. Every
+# run must finish; a stopped run is listed with the time it stopped.
+SWEEP_LEVELS := -0.395,-0.370,-0.330,-0.290,-0.210,-0.175,-0.120,-0.090,-0.030,0.000,0.020,0.070,0.090,0.110,0.120,0.200,0.230,0.290,0.330,0.370
+SWEEP_FINE := $(shell seq -f '%.4f' 0.130 0.0005 0.1400 | paste -sd, -)
+SWEEP_JOBS ?= 4
+
+solver-sweep: all
+	@mkdir -p build/sweeps
+	-signoff sim sweeps/metmdac_sweeps.toml stage_hold --corner tt,ss_cold,ff_hot \
+	  --at level=$(SWEEP_LEVELS),$(SWEEP_FINE) -j $(SWEEP_JOBS) --out build/sweeps/solver \
+	  > build/sweeps/solver.log 2>&1
+	@for run in build/sweeps/solver/spec/stage_hold/*/; do \
+	  name=$$(basename $$run); cpu=$$(sed -n 's/^Total CPU time.*: *//p' $$run/run.log | tail -1); \
+	  if grep -q 'Timestep too small' $$run/run.log; then \
+	    echo "$$name stopped $$(grep -o 'time = [0-9.e+-]*' $$run/run.log | head -1)"; \
+	  elif grep -q '^residue_mv' $$run/run.log; then echo "$$name finished $$cpu"; \
+	  else echo "$$name failed"; fi; \
+	done | tee build/sweeps/solver.txt
+	@echo "$$(grep -c finished build/sweeps/solver.txt) finished, $$(grep -vc finished build/sweeps/solver.txt) stopped or failed"
 
 # CHECKS
 test: all pytest signoff pending

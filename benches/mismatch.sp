@@ -38,16 +38,17 @@ Xdut vinp vinn vrefp vrefm vcm ibias clk enable ready resp resn d0 d1 d2 d3 d4 d
 Xnext resp resn ph2o ph2ao vbench bench_next_stage
 Xcode_loads d0 d1 d2 d3 d4 d5 ready vbench bench_code_loads
 
-.option method=gear reltol=1e-3 rshunt=1e10
+.option method=gear reltol=1e-3 rshunt=1e10 klu
 .control
 set num_threads=1
 save v(vinp) v(vinn) v(xdut.phi1a) v(ph2ao) v(resp) v(resn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) vdd#branch
 
 * SEARCH
-* Conversions 0 to 17 probe comparator j mod 6 at the middle of its bracket,
-* which starts 40 mV either side of the nominal threshold and halves on each
-* decision; conversions 18 and 19 sit 5 mV inside full scale. Each input is
-* set in the middle of the previous hold, once its code is latched.
+* Conversions 0 to 11 probe each comparator 40 mV below and then 40 mV above
+* its nominal threshold, and conversions 12 and 13 sit 5 mV inside full scale.
+* A comparator whose trip lies outside its bracket gets conversion 14, 80 mV
+* out on the side of its trip; otherwise the run ends after conversion 13.
+* Each input is set in the middle of the previous hold, once its code is latched.
 let threshold = vector(6)
 let threshold[0] = -0.25
 let threshold[1] = -0.15
@@ -55,16 +56,18 @@ let threshold[2] = -0.05
 let threshold[3] = 0.05
 let threshold[4] = 0.15
 let threshold[5] = 0.25
-let low = threshold - 0.04
-let high = threshold + 0.04
+let below = vector(6)
+let above = vector(6)
 let half = 0.5
-let level = threshold[0]
+let outward = -1
+let level = threshold[0] - 0.04
 let conversion = 0
+let last_conversion = 13
 let stop_time = 352e-9
 stop when time = $&stop_time
-tran 1n 4210n
-while conversion < 20
-  if conversion < 18
+tran 1n 3210n
+while conversion < last_conversion
+  if conversion < 12
     let comparator = conversion - 6 * floor(conversion / 6)
     let last = length(time) - 1
     if comparator = 0
@@ -85,31 +88,55 @@ while conversion < 20
     if comparator = 5
       let bit = v(d5)[last]
     end
-    if bit > half
-      let high[comparator] = level
+    if conversion < 6
+      let below[comparator] = bit gt half
     else
-      let low[comparator] = level
+      let above[comparator] = bit gt half
     end
   end
   let conversion = conversion + 1
-  if conversion < 18
+  if conversion < 12
     let next = conversion - 6 * floor(conversion / 6)
-    let level = (low[next] + high[next]) / 2
+    let level = threshold[next] - 0.04
+    if conversion > 5
+      let level = threshold[next] + 0.04
+    end
   end
-  if conversion = 18
+  if conversion = 12
     let level = 0.395
   end
-  if conversion = 19
+  if conversion = 13
     let level = -0.395
+    let j = 5
+    while j >= 0
+      if below[j] = above[j]
+        let outward = j
+      end
+      let j = j - 1
+    end
+  end
+  if conversion = 14
+    let level = threshold[outward] + 0.08
+    if below[outward]
+      let level = threshold[outward] - 0.08
+    end
   end
   let plus = 0.55 + level / 2
   let minus = 0.55 - level / 2
   alter vinp_source dc = $&plus
   alter vinn_source dc = $&minus
   let stop_time = stop_time + 200e-9
-  if conversion < 20
-    stop when time = $&stop_time
+  if conversion = 13
+    if outward >= 0
+      let last_conversion = 14
+    else
+      let stop_time = 3010e-9
+    end
   end
+  stop when time = $&stop_time
+  resume
+end
+if outward >= 0
   resume
 end
 

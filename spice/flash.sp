@@ -3,6 +3,12 @@
 + q0 q1 q2 q3 q4 q5 qb0 qb1 qb2 qb3 qb4 qb5 d0 d1 d2 d3 d4 d5 vdd vss
 
 Xladder vrefp vrefm t3 t5 t7 t9 t11 t13 vss ladder
+Ccw_t3 t3 vss 8f ; tap routes to two comparators each
+Ccw_t5 t5 vss 8f
+Ccw_t7 t7 vss 8f
+Ccw_t9 t9 vss 8f
+Ccw_t11 t11 vss 8f
+Ccw_t13 t13 vss 8f
 
 * COMPARATORS
 * Negative thresholds use the positive tap pairs crossed; d0 is the lowest.

@@ -45,4 +45,20 @@ Xota sump sumn outp outn vcm phi1 phi1b pd pdb vdd vss vbp ibias vbnc vbpc vlo v
 + foldp foldn loadp loadn foldp foldn loadp loadn ota
 Xcmfb outp outn cmc vcm vcmref phi1 phi1b phi2 phi2b pre preb vdd vss cmfb
 Xbias ibias vbp vbnc vbpc vlo vhi vcmref vx pd pdb vdd vss bias
+
+* WIRING
+* Estimated route loads between the blocks; the summing nodes carry theirs in
+* the capacitor array.
+Ccw_fp fp vss 8f
+Ccw_fn fn vss 8f
+Ccw_vx vx vss 15f
+Ccw_cmc cmc vss 8f
+Ccw_vcmref vcmref vss 8f
+Ccw_vbp vbp vss 10f
+Ccw_vbnc vbnc vss 10f
+Ccw_vbpc vbpc vss 10f
+Ccw_vlo vlo vss 10f
+Ccw_vhi vhi vss 10f
+Ccw_ibias ibias vss 10f
+Ccw_vcm vcm vss 15f
 .ends

@@ -4,24 +4,23 @@ import sys
 
 import stage_measure as stage
 
-PROBES_EACH = 3
-SEARCH_CONVERSIONS = 6 * PROBES_EACH
-CONVERSIONS = SEARCH_CONVERSIONS + 2
+SEARCH_CONVERSIONS = 12
+CONVERSIONS = (SEARCH_CONVERSIONS + 2, SEARCH_CONVERSIONS + 3)
 
 
 def measure(data, vdd):
     converted = stage.conversions(data, vdd)
-    if len(converted) != CONVERSIONS:
-        raise stage.RecordError(f"{len(converted)} conversions found, {CONVERSIONS} expected")
+    if len(converted) not in CONVERSIONS:
+        raise stage.RecordError(f"{len(converted)} conversions found, {CONVERSIONS[0]} or {CONVERSIONS[1]} expected")
 
     # TRIP BRACKETS
-    # The residue at a trip is bounded by the larger residue of the two probes
-    # that bracket it, plus the ideal gain of 4 across the bracket.
+    # The residue at a trip is bounded by the larger residue of the two
+    # conversions that bracket it, plus the ideal gain of 4 across the bracket.
+    # Any conversion may close a bracket, the outward probe and full scale too.
     trips, bounds = [], []
     for comparator in range(6):
-        probes = [converted[j] for j in range(comparator, SEARCH_CONVERSIONS, 6)]
-        above = [p for p in probes if p["bits"][comparator]]
-        below = [p for p in probes if not p["bits"][comparator]]
+        above = [c for c in converted if c["bits"][comparator]]
+        below = [c for c in converted if not c["bits"][comparator]]
         if not above or not below:
             raise stage.RecordError(f"comparator {comparator}: trip not bracketed by the search")
         nearest_above = min(above, key=lambda p: p["vin"])

@@ -460,3 +460,63 @@ m=1}
 C {lab_pin.sym} 2600 930 0 0 {name=l41_0 sig_type=std_logic lab=sun}
 C {lab_pin.sym} 2600 990 0 0 {name=l41_1 sig_type=std_logic lab=vss}
 T {wire load} 2660 1000 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 0 1120 0 0 {name=Ccw_suf
+value=1f
+m=1}
+C {lab_pin.sym} 0 1090 0 0 {name=l42_0 sig_type=std_logic lab=suf}
+C {lab_pin.sym} 0 1150 0 0 {name=l42_1 sig_type=std_logic lab=vss}
+T {internal net} 60 1160 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 520 1120 0 0 {name=Ccw_suph
+value=1f
+m=1}
+C {lab_pin.sym} 520 1090 0 0 {name=l43_0 sig_type=std_logic lab=suph}
+C {lab_pin.sym} 520 1150 0 0 {name=l43_1 sig_type=std_logic lab=vss}
+T {internal net} 580 1160 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1040 1120 0 0 {name=Ccw_vhic
+value=1f
+m=1}
+C {lab_pin.sym} 1040 1090 0 0 {name=l44_0 sig_type=std_logic lab=vhic}
+C {lab_pin.sym} 1040 1150 0 0 {name=l44_1 sig_type=std_logic lab=vss}
+T {internal net} 1100 1160 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1560 1120 0 0 {name=Ccw_vhisup
+value=1f
+m=1}
+C {lab_pin.sym} 1560 1090 0 0 {name=l45_0 sig_type=std_logic lab=vhisup}
+C {lab_pin.sym} 1560 1150 0 0 {name=l45_1 sig_type=std_logic lab=vss}
+T {internal net} 1620 1160 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 2080 1120 0 0 {name=Ccw_vlosup
+value=1f
+m=1}
+C {lab_pin.sym} 2080 1090 0 0 {name=l46_0 sig_type=std_logic lab=vlosup}
+C {lab_pin.sym} 2080 1150 0 0 {name=l46_1 sig_type=std_logic lab=vss}
+T {internal net} 2140 1160 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 2600 1120 0 0 {name=Ccw_vref
+value=1f
+m=1}
+C {lab_pin.sym} 2600 1090 0 0 {name=l47_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2600 1150 0 0 {name=l47_1 sig_type=std_logic lab=vss}
+T {internal net} 2660 1160 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 0 1280 0 0 {name=Ccw_vrefc
+value=1f
+m=1}
+C {lab_pin.sym} 0 1250 0 0 {name=l48_0 sig_type=std_logic lab=vrefc}
+C {lab_pin.sym} 0 1310 0 0 {name=l48_1 sig_type=std_logic lab=vss}
+T {internal net} 60 1320 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 520 1280 0 0 {name=Ccw_vrepp
+value=1f
+m=1}
+C {lab_pin.sym} 520 1250 0 0 {name=l49_0 sig_type=std_logic lab=vrepp}
+C {lab_pin.sym} 520 1310 0 0 {name=l49_1 sig_type=std_logic lab=vss}
+T {internal net} 580 1320 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1040 1280 0 0 {name=Ccw_vrepsup
+value=1f
+m=1}
+C {lab_pin.sym} 1040 1250 0 0 {name=l50_0 sig_type=std_logic lab=vrepsup}
+C {lab_pin.sym} 1040 1310 0 0 {name=l50_1 sig_type=std_logic lab=vss}
+T {internal net} 1100 1320 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1560 1280 0 0 {name=Ccw_vxsup
+value=1f
+m=1}
+C {lab_pin.sym} 1560 1250 0 0 {name=l51_0 sig_type=std_logic lab=vxsup}
+C {lab_pin.sym} 1560 1310 0 0 {name=l51_1 sig_type=std_logic lab=vss}
+T {internal net} 1620 1320 0 0 0.2 0.2 {layer=8}

@@ -317,537 +317,567 @@ C {lab_pin.sym} -20 640 0 1 {name=l24_1 sig_type=std_logic lab=clkc}
 C {lab_pin.sym} 20 610 0 0 {name=l24_2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 640 0 0 {name=l24_3 sig_type=std_logic lab=vdd}
 T {precharge within the 2 ns non-overlap} 60 680 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 640 0 0 {name=Mdf1
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 640 0 0 {name=Msetpn
 model=sg13_lv_nmos
 spiceprefix=X
-w=2u
+w=1u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 540 610 0 0 {name=l25_0 sig_type=std_logic lab=op}
-C {lab_pin.sym} 500 640 0 1 {name=l25_1 sig_type=std_logic lab=dl}
-C {lab_pin.sym} 540 670 0 0 {name=l25_2 sig_type=std_logic lab=df}
+C {lab_pin.sym} 540 610 0 0 {name=l25_0 sig_type=std_logic lab=setq}
+C {lab_pin.sym} 500 640 0 1 {name=l25_1 sig_type=std_logic lab=on}
+C {lab_pin.sym} 540 670 0 0 {name=l25_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 640 0 0 {name=l25_3 sig_type=std_logic lab=vss}
-T {meant to outweigh a few mV of input against the weak tail; too weak at ss_cold (default_ok = 0)} 580 680 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 640 0 0 {name=Mdf2
-model=sg13_lv_nmos
+T {strong pull-down for a low threshold} 580 680 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 640 0 0 {name=Msetpp
+model=sg13_lv_pmos
 spiceprefix=X
-w=2u
-l=0.13u
+w=0.3u
+l=0.5u
 ng=1
 m=1}
-C {lab_pin.sym} 1060 610 0 0 {name=l26_0 sig_type=std_logic lab=df}
+C {lab_pin.sym} 1060 670 0 0 {name=l26_0 sig_type=std_logic lab=setq}
 C {lab_pin.sym} 1020 640 0 1 {name=l26_1 sig_type=std_logic lab=on}
-C {lab_pin.sym} 1060 670 0 0 {name=l26_2 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1060 640 0 0 {name=l26_3 sig_type=std_logic lab=vss}
-T {off once on has fallen} 1100 680 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 640 0 0 {name=Mdm1
+C {lab_pin.sym} 1060 610 0 0 {name=l26_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 640 0 0 {name=l26_3 sig_type=std_logic lab=vdd}
+T {weak pull-up for a low threshold} 1100 680 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 640 0 0 {name=Msetnn
 model=sg13_lv_nmos
 spiceprefix=X
-w=2u
+w=1u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 1580 610 0 0 {name=l27_0 sig_type=std_logic lab=on}
-C {lab_pin.sym} 1540 640 0 1 {name=l27_1 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 670 0 0 {name=l27_2 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 1580 610 0 0 {name=l27_0 sig_type=std_logic lab=setqb}
+C {lab_pin.sym} 1540 640 0 1 {name=l27_1 sig_type=std_logic lab=op}
+C {lab_pin.sym} 1580 670 0 0 {name=l27_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 640 0 0 {name=l27_3 sig_type=std_logic lab=vss}
-T {load match for XMdf1, always off} 1620 680 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 640 0 0 {name=Mdm2
-model=sg13_lv_nmos
+T {strong pull-down for a low threshold} 1620 680 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 640 0 0 {name=Msetnp
+model=sg13_lv_pmos
 spiceprefix=X
-w=2u
-l=0.13u
+w=0.3u
+l=0.5u
 ng=1
 m=1}
-C {lab_pin.sym} 2100 610 0 0 {name=l28_0 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 2100 670 0 0 {name=l28_0 sig_type=std_logic lab=setqb}
 C {lab_pin.sym} 2060 640 0 1 {name=l28_1 sig_type=std_logic lab=op}
-C {lab_pin.sym} 2100 670 0 0 {name=l28_2 sig_type=std_logic lab=s}
-C {lab_pin.sym} 2100 640 0 0 {name=l28_3 sig_type=std_logic lab=vss}
-T {load match for XMdf2} 2140 680 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 640 0 0 {name=Msetpn
+C {lab_pin.sym} 2100 610 0 0 {name=l28_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 640 0 0 {name=l28_3 sig_type=std_logic lab=vdd}
+T {weak pull-up for a low threshold} 2140 680 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 640 0 0 {name=Mqa
 model=sg13_lv_nmos
 spiceprefix=X
 w=1u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 2620 610 0 0 {name=l29_0 sig_type=std_logic lab=setq}
-C {lab_pin.sym} 2580 640 0 1 {name=l29_1 sig_type=std_logic lab=on}
-C {lab_pin.sym} 2620 670 0 0 {name=l29_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 610 0 0 {name=l29_0 sig_type=std_logic lab=qx}
+C {lab_pin.sym} 2580 640 0 1 {name=l29_1 sig_type=std_logic lab=phi2}
+C {lab_pin.sym} 2620 670 0 0 {name=l29_2 sig_type=std_logic lab=qa}
 C {lab_pin.sym} 2620 640 0 0 {name=l29_3 sig_type=std_logic lab=vss}
-T {strong pull-down for a low threshold} 2660 680 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=Msetpp
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.3u
-l=0.5u
-ng=1
-m=1}
-C {lab_pin.sym} 20 830 0 0 {name=l30_0 sig_type=std_logic lab=setq}
-C {lab_pin.sym} -20 800 0 1 {name=l30_1 sig_type=std_logic lab=on}
-C {lab_pin.sym} 20 770 0 0 {name=l30_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 800 0 0 {name=l30_3 sig_type=std_logic lab=vdd}
-T {weak pull-up for a low threshold} 60 840 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=Msetnn
+T {three-high stack, sized up} 2660 680 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=Mqs
 model=sg13_lv_nmos
 spiceprefix=X
 w=1u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 540 770 0 0 {name=l31_0 sig_type=std_logic lab=setqb}
-C {lab_pin.sym} 500 800 0 1 {name=l31_1 sig_type=std_logic lab=op}
-C {lab_pin.sym} 540 830 0 0 {name=l31_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 770 0 0 {name=l30_0 sig_type=std_logic lab=qa}
+C {lab_pin.sym} -20 800 0 1 {name=l30_1 sig_type=std_logic lab=setq}
+C {lab_pin.sym} 20 830 0 0 {name=l30_2 sig_type=std_logic lab=qc}
+C {lab_pin.sym} 20 800 0 0 {name=l30_3 sig_type=std_logic lab=vss}
+T {three-high stack, sized up} 60 840 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=Mqh
+model=sg13_lv_nmos
+spiceprefix=X
+w=1u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 540 770 0 0 {name=l31_0 sig_type=std_logic lab=qa}
+C {lab_pin.sym} 500 800 0 1 {name=l31_1 sig_type=std_logic lab=q}
+C {lab_pin.sym} 540 830 0 0 {name=l31_2 sig_type=std_logic lab=qc}
 C {lab_pin.sym} 540 800 0 0 {name=l31_3 sig_type=std_logic lab=vss}
-T {strong pull-down for a low threshold} 580 840 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 800 0 0 {name=Msetnp
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.3u
-l=0.5u
-ng=1
-m=1}
-C {lab_pin.sym} 1060 830 0 0 {name=l32_0 sig_type=std_logic lab=setqb}
-C {lab_pin.sym} 1020 800 0 1 {name=l32_1 sig_type=std_logic lab=op}
-C {lab_pin.sym} 1060 770 0 0 {name=l32_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 800 0 0 {name=l32_3 sig_type=std_logic lab=vdd}
-T {weak pull-up for a low threshold} 1100 840 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 800 0 0 {name=Mqa
+T {holds q once set} 580 840 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=Mqx
 model=sg13_lv_nmos
 spiceprefix=X
 w=1u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 1580 770 0 0 {name=l33_0 sig_type=std_logic lab=qx}
+C {lab_pin.sym} 1060 770 0 0 {name=l32_0 sig_type=std_logic lab=qc}
+C {lab_pin.sym} 1020 800 0 1 {name=l32_1 sig_type=std_logic lab=qbx}
+C {lab_pin.sym} 1060 830 0 0 {name=l32_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 800 0 0 {name=l32_3 sig_type=std_logic lab=vss}
+T {locks out q after qb} 1100 840 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 800 0 0 {name=Mqpa
+model=sg13_lv_pmos
+spiceprefix=X
+w=0.5u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 1580 830 0 0 {name=l33_0 sig_type=std_logic lab=qx}
 C {lab_pin.sym} 1540 800 0 1 {name=l33_1 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 1580 830 0 0 {name=l33_2 sig_type=std_logic lab=qa}
-C {lab_pin.sym} 1580 800 0 0 {name=l33_3 sig_type=std_logic lab=vss}
-T {three-high stack, sized up} 1620 840 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 800 0 0 {name=Mqs
-model=sg13_lv_nmos
+C {lab_pin.sym} 1580 770 0 0 {name=l33_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 800 0 0 {name=l33_3 sig_type=std_logic lab=vdd}
+T {clears q outside hold} 1620 840 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 800 0 0 {name=Mqps
+model=sg13_lv_pmos
 spiceprefix=X
 w=1u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 2100 770 0 0 {name=l34_0 sig_type=std_logic lab=qa}
+C {lab_pin.sym} 2100 830 0 0 {name=l34_0 sig_type=std_logic lab=qx}
 C {lab_pin.sym} 2060 800 0 1 {name=l34_1 sig_type=std_logic lab=setq}
-C {lab_pin.sym} 2100 830 0 0 {name=l34_2 sig_type=std_logic lab=qc}
-C {lab_pin.sym} 2100 800 0 0 {name=l34_3 sig_type=std_logic lab=vss}
-T {three-high stack, sized up} 2140 840 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 800 0 0 {name=Mqh
-model=sg13_lv_nmos
+C {lab_pin.sym} 2100 770 0 0 {name=l34_2 sig_type=std_logic lab=qd}
+C {lab_pin.sym} 2100 800 0 0 {name=l34_3 sig_type=std_logic lab=vdd}
+T {series pair, sized up} 2140 840 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 800 0 0 {name=Mqph
+model=sg13_lv_pmos
 spiceprefix=X
 w=1u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 2620 770 0 0 {name=l35_0 sig_type=std_logic lab=qa}
+C {lab_pin.sym} 2620 830 0 0 {name=l35_0 sig_type=std_logic lab=qd}
 C {lab_pin.sym} 2580 800 0 1 {name=l35_1 sig_type=std_logic lab=q}
-C {lab_pin.sym} 2620 830 0 0 {name=l35_2 sig_type=std_logic lab=qc}
-C {lab_pin.sym} 2620 800 0 0 {name=l35_3 sig_type=std_logic lab=vss}
-T {holds q once set} 2660 840 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=Mqx
-model=sg13_lv_nmos
+C {lab_pin.sym} 2620 770 0 0 {name=l35_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 800 0 0 {name=l35_3 sig_type=std_logic lab=vdd}
+T {series pair, sized up} 2660 840 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=Mqpx
+model=sg13_lv_pmos
 spiceprefix=X
-w=1u
+w=0.5u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 20 930 0 0 {name=l36_0 sig_type=std_logic lab=qc}
+C {lab_pin.sym} 20 990 0 0 {name=l36_0 sig_type=std_logic lab=qx}
 C {lab_pin.sym} -20 960 0 1 {name=l36_1 sig_type=std_logic lab=qbx}
-C {lab_pin.sym} 20 990 0 0 {name=l36_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 960 0 0 {name=l36_3 sig_type=std_logic lab=vss}
-T {locks out q after qb} 60 1000 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 960 0 0 {name=Mqpa
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.5u
-l=0.13u
-ng=1
-m=1}
-C {lab_pin.sym} 540 990 0 0 {name=l37_0 sig_type=std_logic lab=qx}
-C {lab_pin.sym} 500 960 0 1 {name=l37_1 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 540 930 0 0 {name=l37_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 960 0 0 {name=l37_3 sig_type=std_logic lab=vdd}
-T {clears q outside hold} 580 1000 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 960 0 0 {name=Mqps
-model=sg13_lv_pmos
-spiceprefix=X
-w=1u
-l=0.13u
-ng=1
-m=1}
-C {lab_pin.sym} 1060 990 0 0 {name=l38_0 sig_type=std_logic lab=qx}
-C {lab_pin.sym} 1020 960 0 1 {name=l38_1 sig_type=std_logic lab=setq}
-C {lab_pin.sym} 1060 930 0 0 {name=l38_2 sig_type=std_logic lab=qd}
-C {lab_pin.sym} 1060 960 0 0 {name=l38_3 sig_type=std_logic lab=vdd}
-T {series pair, sized up} 1100 1000 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 960 0 0 {name=Mqph
-model=sg13_lv_pmos
-spiceprefix=X
-w=1u
-l=0.13u
-ng=1
-m=1}
-C {lab_pin.sym} 1580 990 0 0 {name=l39_0 sig_type=std_logic lab=qd}
-C {lab_pin.sym} 1540 960 0 1 {name=l39_1 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1580 930 0 0 {name=l39_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 960 0 0 {name=l39_3 sig_type=std_logic lab=vdd}
-T {series pair, sized up} 1620 1000 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 960 0 0 {name=Mqpx
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.5u
-l=0.13u
-ng=1
-m=1}
-C {lab_pin.sym} 2100 990 0 0 {name=l40_0 sig_type=std_logic lab=qx}
-C {lab_pin.sym} 2060 960 0 1 {name=l40_1 sig_type=std_logic lab=qbx}
-C {lab_pin.sym} 2100 930 0 0 {name=l40_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2100 960 0 0 {name=l40_3 sig_type=std_logic lab=vdd}
-T {clears q once qb is set} 2140 1000 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 960 0 0 {name=Mqon
+C {lab_pin.sym} 20 930 0 0 {name=l36_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 960 0 0 {name=l36_3 sig_type=std_logic lab=vdd}
+T {clears q once qb is set} 60 1000 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 960 0 0 {name=Mqon
 model=sg13_lv_nmos
 spiceprefix=X
 w=1u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 2620 930 0 0 {name=l41_0 sig_type=std_logic lab=q}
-C {lab_pin.sym} 2580 960 0 1 {name=l41_1 sig_type=std_logic lab=qx}
-C {lab_pin.sym} 2620 990 0 0 {name=l41_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2620 960 0 0 {name=l41_3 sig_type=std_logic lab=vss}
-T {drives a 10 fF switch gate} 2660 1000 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1120 0 0 {name=Mqop
+C {lab_pin.sym} 540 930 0 0 {name=l37_0 sig_type=std_logic lab=q}
+C {lab_pin.sym} 500 960 0 1 {name=l37_1 sig_type=std_logic lab=qx}
+C {lab_pin.sym} 540 990 0 0 {name=l37_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 960 0 0 {name=l37_3 sig_type=std_logic lab=vss}
+T {drives a 10 fF switch gate} 580 1000 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 960 0 0 {name=Mqop
 model=sg13_lv_pmos
 spiceprefix=X
 w=2u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 20 1150 0 0 {name=l42_0 sig_type=std_logic lab=q}
-C {lab_pin.sym} -20 1120 0 1 {name=l42_1 sig_type=std_logic lab=qx}
-C {lab_pin.sym} 20 1090 0 0 {name=l42_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1120 0 0 {name=l42_3 sig_type=std_logic lab=vdd}
-T {drives a 10 fF switch gate} 60 1160 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1120 0 0 {name=Mba
+C {lab_pin.sym} 1060 990 0 0 {name=l38_0 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1020 960 0 1 {name=l38_1 sig_type=std_logic lab=qx}
+C {lab_pin.sym} 1060 930 0 0 {name=l38_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 960 0 0 {name=l38_3 sig_type=std_logic lab=vdd}
+T {drives a 10 fF switch gate} 1100 1000 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 960 0 0 {name=Mba
 model=sg13_lv_nmos
 spiceprefix=X
 w=1u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 540 1090 0 0 {name=l43_0 sig_type=std_logic lab=qbx}
-C {lab_pin.sym} 500 1120 0 1 {name=l43_1 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 540 1150 0 0 {name=l43_2 sig_type=std_logic lab=ba}
+C {lab_pin.sym} 1580 930 0 0 {name=l39_0 sig_type=std_logic lab=qbx}
+C {lab_pin.sym} 1540 960 0 1 {name=l39_1 sig_type=std_logic lab=phi2}
+C {lab_pin.sym} 1580 990 0 0 {name=l39_2 sig_type=std_logic lab=ba}
+C {lab_pin.sym} 1580 960 0 0 {name=l39_3 sig_type=std_logic lab=vss}
+T {three-high stack, sized up} 1620 1000 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 960 0 0 {name=Mbs
+model=sg13_lv_nmos
+spiceprefix=X
+w=1u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 2100 930 0 0 {name=l40_0 sig_type=std_logic lab=ba}
+C {lab_pin.sym} 2060 960 0 1 {name=l40_1 sig_type=std_logic lab=setqb}
+C {lab_pin.sym} 2100 990 0 0 {name=l40_2 sig_type=std_logic lab=bc}
+C {lab_pin.sym} 2100 960 0 0 {name=l40_3 sig_type=std_logic lab=vss}
+T {three-high stack, sized up} 2140 1000 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 960 0 0 {name=Mbh
+model=sg13_lv_nmos
+spiceprefix=X
+w=1u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 2620 930 0 0 {name=l41_0 sig_type=std_logic lab=ba}
+C {lab_pin.sym} 2580 960 0 1 {name=l41_1 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 2620 990 0 0 {name=l41_2 sig_type=std_logic lab=bc}
+C {lab_pin.sym} 2620 960 0 0 {name=l41_3 sig_type=std_logic lab=vss}
+T {holds qb once set} 2660 1000 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=Mbd
+model=sg13_lv_nmos
+spiceprefix=X
+w=1u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 20 1090 0 0 {name=l42_0 sig_type=std_logic lab=ba}
+C {lab_pin.sym} -20 1120 0 1 {name=l42_1 sig_type=std_logic lab=dl}
+C {lab_pin.sym} 20 1150 0 0 {name=l42_2 sig_type=std_logic lab=bc}
+C {lab_pin.sym} 20 1120 0 0 {name=l42_3 sig_type=std_logic lab=vss}
+T {default at the deadline, locked out once q is set} 60 1160 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1120 0 0 {name=Mbx
+model=sg13_lv_nmos
+spiceprefix=X
+w=1u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 540 1090 0 0 {name=l43_0 sig_type=std_logic lab=bc}
+C {lab_pin.sym} 500 1120 0 1 {name=l43_1 sig_type=std_logic lab=qx}
+C {lab_pin.sym} 540 1150 0 0 {name=l43_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 1120 0 0 {name=l43_3 sig_type=std_logic lab=vss}
-T {three-high stack, sized up} 580 1160 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1120 0 0 {name=Mbs
-model=sg13_lv_nmos
-spiceprefix=X
-w=1u
-l=0.13u
-ng=1
-m=1}
-C {lab_pin.sym} 1060 1090 0 0 {name=l44_0 sig_type=std_logic lab=ba}
-C {lab_pin.sym} 1020 1120 0 1 {name=l44_1 sig_type=std_logic lab=setqb}
-C {lab_pin.sym} 1060 1150 0 0 {name=l44_2 sig_type=std_logic lab=bc}
-C {lab_pin.sym} 1060 1120 0 0 {name=l44_3 sig_type=std_logic lab=vss}
-T {three-high stack, sized up} 1100 1160 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1120 0 0 {name=Mbh
-model=sg13_lv_nmos
-spiceprefix=X
-w=1u
-l=0.13u
-ng=1
-m=1}
-C {lab_pin.sym} 1580 1090 0 0 {name=l45_0 sig_type=std_logic lab=ba}
-C {lab_pin.sym} 1540 1120 0 1 {name=l45_1 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1580 1150 0 0 {name=l45_2 sig_type=std_logic lab=bc}
-C {lab_pin.sym} 1580 1120 0 0 {name=l45_3 sig_type=std_logic lab=vss}
-T {holds qb once set} 1620 1160 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1120 0 0 {name=Mbx
-model=sg13_lv_nmos
-spiceprefix=X
-w=1u
-l=0.13u
-ng=1
-m=1}
-C {lab_pin.sym} 2100 1090 0 0 {name=l46_0 sig_type=std_logic lab=bc}
-C {lab_pin.sym} 2060 1120 0 1 {name=l46_1 sig_type=std_logic lab=qx}
-C {lab_pin.sym} 2100 1150 0 0 {name=l46_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2100 1120 0 0 {name=l46_3 sig_type=std_logic lab=vss}
-T {locks out qb after q} 2140 1160 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1120 0 0 {name=Mbpa
+T {locks out qb after q} 580 1160 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1120 0 0 {name=Mbpa
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.5u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 2620 1150 0 0 {name=l47_0 sig_type=std_logic lab=qbx}
-C {lab_pin.sym} 2580 1120 0 1 {name=l47_1 sig_type=std_logic lab=phi2}
+C {lab_pin.sym} 1060 1150 0 0 {name=l44_0 sig_type=std_logic lab=qbx}
+C {lab_pin.sym} 1020 1120 0 1 {name=l44_1 sig_type=std_logic lab=phi2}
+C {lab_pin.sym} 1060 1090 0 0 {name=l44_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 1120 0 0 {name=l44_3 sig_type=std_logic lab=vdd}
+T {clears qb outside hold} 1100 1160 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1120 0 0 {name=Mbps
+model=sg13_lv_pmos
+spiceprefix=X
+w=1.5u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 1580 1150 0 0 {name=l45_0 sig_type=std_logic lab=qbx}
+C {lab_pin.sym} 1540 1120 0 1 {name=l45_1 sig_type=std_logic lab=setqb}
+C {lab_pin.sym} 1580 1090 0 0 {name=l45_2 sig_type=std_logic lab=bd}
+C {lab_pin.sym} 1580 1120 0 0 {name=l45_3 sig_type=std_logic lab=vdd}
+T {series three, sized up} 1620 1160 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1120 0 0 {name=Mbph
+model=sg13_lv_pmos
+spiceprefix=X
+w=1.5u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 2100 1150 0 0 {name=l46_0 sig_type=std_logic lab=bd}
+C {lab_pin.sym} 2060 1120 0 1 {name=l46_1 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 2100 1090 0 0 {name=l46_2 sig_type=std_logic lab=be}
+C {lab_pin.sym} 2100 1120 0 0 {name=l46_3 sig_type=std_logic lab=vdd}
+T {series three, sized up} 2140 1160 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1120 0 0 {name=Mbpd
+model=sg13_lv_pmos
+spiceprefix=X
+w=1.5u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 2620 1150 0 0 {name=l47_0 sig_type=std_logic lab=be}
+C {lab_pin.sym} 2580 1120 0 1 {name=l47_1 sig_type=std_logic lab=dl}
 C {lab_pin.sym} 2620 1090 0 0 {name=l47_2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2620 1120 0 0 {name=l47_3 sig_type=std_logic lab=vdd}
-T {clears qb outside hold} 2660 1160 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1280 0 0 {name=Mbps
+T {series three, sized up} 2660 1160 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1280 0 0 {name=Mbpx
 model=sg13_lv_pmos
 spiceprefix=X
-w=1u
+w=0.5u
 l=0.13u
 ng=1
 m=1}
 C {lab_pin.sym} 20 1310 0 0 {name=l48_0 sig_type=std_logic lab=qbx}
-C {lab_pin.sym} -20 1280 0 1 {name=l48_1 sig_type=std_logic lab=setqb}
-C {lab_pin.sym} 20 1250 0 0 {name=l48_2 sig_type=std_logic lab=bd}
+C {lab_pin.sym} -20 1280 0 1 {name=l48_1 sig_type=std_logic lab=qx}
+C {lab_pin.sym} 20 1250 0 0 {name=l48_2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1280 0 0 {name=l48_3 sig_type=std_logic lab=vdd}
-T {series pair, sized up} 60 1320 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1280 0 0 {name=Mbph
-model=sg13_lv_pmos
-spiceprefix=X
-w=1u
-l=0.13u
-ng=1
-m=1}
-C {lab_pin.sym} 540 1310 0 0 {name=l49_0 sig_type=std_logic lab=bd}
-C {lab_pin.sym} 500 1280 0 1 {name=l49_1 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 540 1250 0 0 {name=l49_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 1280 0 0 {name=l49_3 sig_type=std_logic lab=vdd}
-T {series pair, sized up} 580 1320 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1280 0 0 {name=Mbpx
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.5u
-l=0.13u
-ng=1
-m=1}
-C {lab_pin.sym} 1060 1310 0 0 {name=l50_0 sig_type=std_logic lab=qbx}
-C {lab_pin.sym} 1020 1280 0 1 {name=l50_1 sig_type=std_logic lab=qx}
-C {lab_pin.sym} 1060 1250 0 0 {name=l50_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 1280 0 0 {name=l50_3 sig_type=std_logic lab=vdd}
-T {clears qb once q is set} 1100 1320 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1280 0 0 {name=Mbon
+T {clears qb once q is set} 60 1320 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1280 0 0 {name=Mbon
 model=sg13_lv_nmos
 spiceprefix=X
 w=1u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 1580 1250 0 0 {name=l51_0 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1540 1280 0 1 {name=l51_1 sig_type=std_logic lab=qbx}
-C {lab_pin.sym} 1580 1310 0 0 {name=l51_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 1280 0 0 {name=l51_3 sig_type=std_logic lab=vss}
-T {drives a 10 fF switch gate} 1620 1320 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1280 0 0 {name=Mbop
+C {lab_pin.sym} 540 1250 0 0 {name=l49_0 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 500 1280 0 1 {name=l49_1 sig_type=std_logic lab=qbx}
+C {lab_pin.sym} 540 1310 0 0 {name=l49_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 1280 0 0 {name=l49_3 sig_type=std_logic lab=vss}
+T {drives a 10 fF switch gate} 580 1320 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1280 0 0 {name=Mbop
 model=sg13_lv_pmos
 spiceprefix=X
 w=2u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 2100 1310 0 0 {name=l52_0 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 2060 1280 0 1 {name=l52_1 sig_type=std_logic lab=qbx}
-C {lab_pin.sym} 2100 1250 0 0 {name=l52_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2100 1280 0 0 {name=l52_3 sig_type=std_logic lab=vdd}
-T {drives a 10 fF switch gate} 2140 1320 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1280 0 0 {name=Mdan
+C {lab_pin.sym} 1060 1310 0 0 {name=l50_0 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1020 1280 0 1 {name=l50_1 sig_type=std_logic lab=qbx}
+C {lab_pin.sym} 1060 1250 0 0 {name=l50_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 1280 0 0 {name=l50_3 sig_type=std_logic lab=vdd}
+T {drives a 10 fF switch gate} 1100 1320 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1280 0 0 {name=Mdan
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.5u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 2620 1250 0 0 {name=l53_0 sig_type=std_logic lab=d}
+C {lab_pin.sym} 1580 1250 0 0 {name=l51_0 sig_type=std_logic lab=d}
+C {lab_pin.sym} 1540 1280 0 1 {name=l51_1 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1580 1310 0 0 {name=l51_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 1280 0 0 {name=l51_3 sig_type=std_logic lab=vss}
+T {minimum logic} 1620 1320 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1280 0 0 {name=Mdbn
+model=sg13_lv_nmos
+spiceprefix=X
+w=0.5u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 2100 1250 0 0 {name=l52_0 sig_type=std_logic lab=d}
+C {lab_pin.sym} 2060 1280 0 1 {name=l52_1 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 2100 1310 0 0 {name=l52_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 1280 0 0 {name=l52_3 sig_type=std_logic lab=vss}
+T {minimum logic} 2140 1320 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1280 0 0 {name=Mdap
+model=sg13_lv_pmos
+spiceprefix=X
+w=1u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 2620 1310 0 0 {name=l53_0 sig_type=std_logic lab=d}
 C {lab_pin.sym} 2580 1280 0 1 {name=l53_1 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 2620 1310 0 0 {name=l53_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2620 1280 0 0 {name=l53_3 sig_type=std_logic lab=vss}
-T {minimum logic} 2660 1320 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=Mdbn
-model=sg13_lv_nmos
+C {lab_pin.sym} 2620 1250 0 0 {name=l53_2 sig_type=std_logic lab=da}
+C {lab_pin.sym} 2620 1280 0 0 {name=l53_3 sig_type=std_logic lab=vdd}
+T {series pair, sized up} 2660 1320 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=Mdbp
+model=sg13_lv_pmos
 spiceprefix=X
-w=0.5u
+w=1u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 20 1410 0 0 {name=l54_0 sig_type=std_logic lab=d}
+C {lab_pin.sym} 20 1470 0 0 {name=l54_0 sig_type=std_logic lab=da}
 C {lab_pin.sym} -20 1440 0 1 {name=l54_1 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 20 1470 0 0 {name=l54_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1440 0 0 {name=l54_3 sig_type=std_logic lab=vss}
-T {minimum logic} 60 1480 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1440 0 0 {name=Mdap
-model=sg13_lv_pmos
-spiceprefix=X
-w=1u
-l=0.13u
-ng=1
-m=1}
-C {lab_pin.sym} 540 1470 0 0 {name=l55_0 sig_type=std_logic lab=d}
-C {lab_pin.sym} 500 1440 0 1 {name=l55_1 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 540 1410 0 0 {name=l55_2 sig_type=std_logic lab=da}
-C {lab_pin.sym} 540 1440 0 0 {name=l55_3 sig_type=std_logic lab=vdd}
-T {series pair, sized up} 580 1480 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1440 0 0 {name=Mdbp
-model=sg13_lv_pmos
-spiceprefix=X
-w=1u
-l=0.13u
-ng=1
-m=1}
-C {lab_pin.sym} 1060 1470 0 0 {name=l56_0 sig_type=std_logic lab=da}
-C {lab_pin.sym} 1020 1440 0 1 {name=l56_1 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1060 1410 0 0 {name=l56_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 1440 0 0 {name=l56_3 sig_type=std_logic lab=vdd}
-T {series pair, sized up} 1100 1480 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1440 0 0 {name=Mnan
+C {lab_pin.sym} 20 1410 0 0 {name=l54_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1440 0 0 {name=l54_3 sig_type=std_logic lab=vdd}
+T {series pair, sized up} 60 1480 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1440 0 0 {name=Mnan
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.5u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 1580 1410 0 0 {name=l57_0 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 540 1410 0 0 {name=l55_0 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 500 1440 0 1 {name=l55_1 sig_type=std_logic lab=q}
+C {lab_pin.sym} 540 1470 0 0 {name=l55_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 1440 0 0 {name=l55_3 sig_type=std_logic lab=vss}
+T {minimum logic} 580 1480 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1440 0 0 {name=Mnbn
+model=sg13_lv_nmos
+spiceprefix=X
+w=0.5u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 1060 1410 0 0 {name=l56_0 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1020 1440 0 1 {name=l56_1 sig_type=std_logic lab=d}
+C {lab_pin.sym} 1060 1470 0 0 {name=l56_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1440 0 0 {name=l56_3 sig_type=std_logic lab=vss}
+T {minimum logic} 1100 1480 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1440 0 0 {name=Mnap
+model=sg13_lv_pmos
+spiceprefix=X
+w=1u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 1580 1470 0 0 {name=l57_0 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1540 1440 0 1 {name=l57_1 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1580 1470 0 0 {name=l57_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 1440 0 0 {name=l57_3 sig_type=std_logic lab=vss}
-T {minimum logic} 1620 1480 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1440 0 0 {name=Mnbn
-model=sg13_lv_nmos
+C {lab_pin.sym} 1580 1410 0 0 {name=l57_2 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1580 1440 0 0 {name=l57_3 sig_type=std_logic lab=vdd}
+T {series pair, sized up} 1620 1480 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1440 0 0 {name=Mnbp
+model=sg13_lv_pmos
 spiceprefix=X
-w=0.5u
+w=1u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 2100 1410 0 0 {name=l58_0 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 2100 1470 0 0 {name=l58_0 sig_type=std_logic lab=na}
 C {lab_pin.sym} 2060 1440 0 1 {name=l58_1 sig_type=std_logic lab=d}
-C {lab_pin.sym} 2100 1470 0 0 {name=l58_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2100 1440 0 0 {name=l58_3 sig_type=std_logic lab=vss}
-T {minimum logic} 2140 1480 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1440 0 0 {name=Mnap
-model=sg13_lv_pmos
-spiceprefix=X
-w=1u
-l=0.13u
-ng=1
-m=1}
-C {lab_pin.sym} 2620 1470 0 0 {name=l59_0 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 2580 1440 0 1 {name=l59_1 sig_type=std_logic lab=q}
-C {lab_pin.sym} 2620 1410 0 0 {name=l59_2 sig_type=std_logic lab=na}
-C {lab_pin.sym} 2620 1440 0 0 {name=l59_3 sig_type=std_logic lab=vdd}
-T {series pair, sized up} 2660 1480 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=Mnbp
-model=sg13_lv_pmos
-spiceprefix=X
-w=1u
-l=0.13u
-ng=1
-m=1}
-C {lab_pin.sym} 20 1630 0 0 {name=l60_0 sig_type=std_logic lab=na}
-C {lab_pin.sym} -20 1600 0 1 {name=l60_1 sig_type=std_logic lab=d}
-C {lab_pin.sym} 20 1570 0 0 {name=l60_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1600 0 0 {name=l60_3 sig_type=std_logic lab=vdd}
-T {series pair, sized up} 60 1640 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 520 1600 0 0 {name=Ccw_bp
+C {lab_pin.sym} 2100 1410 0 0 {name=l58_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 1440 0 0 {name=l58_3 sig_type=std_logic lab=vdd}
+T {series pair, sized up} 2140 1480 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 2600 1440 0 0 {name=Ccw_bp
 value=3f
 m=1}
-C {lab_pin.sym} 520 1570 0 0 {name=l61_0 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 2600 1410 0 0 {name=l59_0 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 2600 1470 0 0 {name=l59_1 sig_type=std_logic lab=vss}
+T {plate route and four terminals} 2660 1480 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 0 1600 0 0 {name=Ccw_bn
+value=3f
+m=1}
+C {lab_pin.sym} 0 1570 0 0 {name=l60_0 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 0 1630 0 0 {name=l60_1 sig_type=std_logic lab=vss}
+T {plate route and four terminals} 60 1640 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 520 1600 0 0 {name=Ccw_tp
+value=3f
+m=1}
+C {lab_pin.sym} 520 1570 0 0 {name=l61_0 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 520 1630 0 0 {name=l61_1 sig_type=std_logic lab=vss}
-T {plate route and four terminals} 580 1640 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1040 1600 0 0 {name=Ccw_bn
+T {plate route and three terminals} 580 1640 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1040 1600 0 0 {name=Ccw_tn
 value=3f
 m=1}
-C {lab_pin.sym} 1040 1570 0 0 {name=l62_0 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1040 1570 0 0 {name=l62_0 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1040 1630 0 0 {name=l62_1 sig_type=std_logic lab=vss}
-T {plate route and four terminals} 1100 1640 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1560 1600 0 0 {name=Ccw_tp
+T {plate route and three terminals} 1100 1640 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1560 1600 0 0 {name=Ccw_s
 value=3f
 m=1}
-C {lab_pin.sym} 1560 1570 0 0 {name=l63_0 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 1560 1570 0 0 {name=l63_0 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1560 1630 0 0 {name=l63_1 sig_type=std_logic lab=vss}
-T {plate route and three terminals} 1620 1640 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2080 1600 0 0 {name=Ccw_tn
+T {tail and four terminals} 1620 1640 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 2080 1600 0 0 {name=Ccw_ip
 value=3f
 m=1}
-C {lab_pin.sym} 2080 1570 0 0 {name=l64_0 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 2080 1570 0 0 {name=l64_0 sig_type=std_logic lab=ip}
 C {lab_pin.sym} 2080 1630 0 0 {name=l64_1 sig_type=std_logic lab=vss}
-T {plate route and three terminals} 2140 1640 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2600 1600 0 0 {name=Ccw_s
+T {three terminals} 2140 1640 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 2600 1600 0 0 {name=Ccw_in
 value=3f
 m=1}
-C {lab_pin.sym} 2600 1570 0 0 {name=l65_0 sig_type=std_logic lab=s}
+C {lab_pin.sym} 2600 1570 0 0 {name=l65_0 sig_type=std_logic lab=in}
 C {lab_pin.sym} 2600 1630 0 0 {name=l65_1 sig_type=std_logic lab=vss}
-T {tail and four terminals} 2660 1640 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 0 1760 0 0 {name=Ccw_ip
-value=3f
+T {three terminals} 2660 1640 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 0 1760 0 0 {name=Ccw_op
+value=4f
 m=1}
-C {lab_pin.sym} 0 1730 0 0 {name=l66_0 sig_type=std_logic lab=ip}
+C {lab_pin.sym} 0 1730 0 0 {name=l66_0 sig_type=std_logic lab=op}
 C {lab_pin.sym} 0 1790 0 0 {name=l66_1 sig_type=std_logic lab=vss}
-T {three terminals} 60 1800 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 520 1760 0 0 {name=Ccw_in
-value=3f
+T {eight terminals} 60 1800 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 520 1760 0 0 {name=Ccw_on
+value=4f
 m=1}
-C {lab_pin.sym} 520 1730 0 0 {name=l67_0 sig_type=std_logic lab=in}
+C {lab_pin.sym} 520 1730 0 0 {name=l67_0 sig_type=std_logic lab=on}
 C {lab_pin.sym} 520 1790 0 0 {name=l67_1 sig_type=std_logic lab=vss}
-T {three terminals} 580 1800 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1040 1760 0 0 {name=Ccw_op
-value=4f
+T {eight terminals} 580 1800 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1040 1760 0 0 {name=Ccw_setq
+value=3f
 m=1}
-C {lab_pin.sym} 1040 1730 0 0 {name=l68_0 sig_type=std_logic lab=op}
+C {lab_pin.sym} 1040 1730 0 0 {name=l68_0 sig_type=std_logic lab=setq}
 C {lab_pin.sym} 1040 1790 0 0 {name=l68_1 sig_type=std_logic lab=vss}
-T {eight terminals} 1100 1800 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1560 1760 0 0 {name=Ccw_on
-value=4f
+T {four terminals} 1100 1800 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1560 1760 0 0 {name=Ccw_setqb
+value=3f
 m=1}
-C {lab_pin.sym} 1560 1730 0 0 {name=l69_0 sig_type=std_logic lab=on}
+C {lab_pin.sym} 1560 1730 0 0 {name=l69_0 sig_type=std_logic lab=setqb}
 C {lab_pin.sym} 1560 1790 0 0 {name=l69_1 sig_type=std_logic lab=vss}
-T {eight terminals} 1620 1800 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2080 1760 0 0 {name=Ccw_setq
-value=3f
+T {four terminals} 1620 1800 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 2080 1760 0 0 {name=Ccw_qx
+value=4f
 m=1}
-C {lab_pin.sym} 2080 1730 0 0 {name=l70_0 sig_type=std_logic lab=setq}
+C {lab_pin.sym} 2080 1730 0 0 {name=l70_0 sig_type=std_logic lab=qx}
 C {lab_pin.sym} 2080 1790 0 0 {name=l70_1 sig_type=std_logic lab=vss}
-T {four terminals} 2140 1800 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2600 1760 0 0 {name=Ccw_setqb
-value=3f
+T {eight terminals} 2140 1800 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 2600 1760 0 0 {name=Ccw_qbx
+value=4f
 m=1}
-C {lab_pin.sym} 2600 1730 0 0 {name=l71_0 sig_type=std_logic lab=setqb}
+C {lab_pin.sym} 2600 1730 0 0 {name=l71_0 sig_type=std_logic lab=qbx}
 C {lab_pin.sym} 2600 1790 0 0 {name=l71_1 sig_type=std_logic lab=vss}
-T {four terminals} 2660 1800 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 0 1920 0 0 {name=Ccw_qx
-value=4f
+T {eight terminals} 2660 1800 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 0 1920 0 0 {name=Ccw_q
+value=5f
 m=1}
-C {lab_pin.sym} 0 1890 0 0 {name=l72_0 sig_type=std_logic lab=qx}
+C {lab_pin.sym} 0 1890 0 0 {name=l72_0 sig_type=std_logic lab=q}
 C {lab_pin.sym} 0 1950 0 0 {name=l72_1 sig_type=std_logic lab=vss}
-T {eight terminals} 60 1960 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 520 1920 0 0 {name=Ccw_qbx
-value=4f
+T {route to a dac_switch} 60 1960 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 520 1920 0 0 {name=Ccw_qb
+value=5f
 m=1}
-C {lab_pin.sym} 520 1890 0 0 {name=l73_0 sig_type=std_logic lab=qbx}
+C {lab_pin.sym} 520 1890 0 0 {name=l73_0 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 520 1950 0 0 {name=l73_1 sig_type=std_logic lab=vss}
-T {eight terminals} 580 1960 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1040 1920 0 0 {name=Ccw_q
+T {route to a dac_switch} 580 1960 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1040 1920 0 0 {name=Ccw_d
 value=5f
 m=1}
-C {lab_pin.sym} 1040 1890 0 0 {name=l74_0 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1040 1890 0 0 {name=l74_0 sig_type=std_logic lab=d}
 C {lab_pin.sym} 1040 1950 0 0 {name=l74_1 sig_type=std_logic lab=vss}
-T {route to a dac_switch} 1100 1960 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1560 1920 0 0 {name=Ccw_qb
-value=5f
-m=1}
-C {lab_pin.sym} 1560 1890 0 0 {name=l75_0 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1560 1950 0 0 {name=l75_1 sig_type=std_logic lab=vss}
-T {route to a dac_switch} 1620 1960 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2080 1920 0 0 {name=Ccw_d
-value=5f
-m=1}
-C {lab_pin.sym} 2080 1890 0 0 {name=l76_0 sig_type=std_logic lab=d}
-C {lab_pin.sym} 2080 1950 0 0 {name=l76_1 sig_type=std_logic lab=vss}
-T {route to the code output} 2140 1960 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2600 1920 0 0 {name=Ccw_dn
+T {route to the code output} 1100 1960 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1560 1920 0 0 {name=Ccw_dn
 value=3f
 m=1}
-C {lab_pin.sym} 2600 1890 0 0 {name=l77_0 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1560 1890 0 0 {name=l75_0 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1560 1950 0 0 {name=l75_1 sig_type=std_logic lab=vss}
+T {four terminals} 1620 1960 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 2080 1920 0 0 {name=Ccw_qa
+value=1f
+m=1}
+C {lab_pin.sym} 2080 1890 0 0 {name=l76_0 sig_type=std_logic lab=qa}
+C {lab_pin.sym} 2080 1950 0 0 {name=l76_1 sig_type=std_logic lab=vss}
+T {stack net} 2140 1960 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 2600 1920 0 0 {name=Ccw_qc
+value=1f
+m=1}
+C {lab_pin.sym} 2600 1890 0 0 {name=l77_0 sig_type=std_logic lab=qc}
 C {lab_pin.sym} 2600 1950 0 0 {name=l77_1 sig_type=std_logic lab=vss}
-T {four terminals} 2660 1960 0 0 0.2 0.2 {layer=8}
+T {stack net} 2660 1960 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 0 2080 0 0 {name=Ccw_qd
+value=1f
+m=1}
+C {lab_pin.sym} 0 2050 0 0 {name=l78_0 sig_type=std_logic lab=qd}
+C {lab_pin.sym} 0 2110 0 0 {name=l78_1 sig_type=std_logic lab=vss}
+T {stack net} 60 2120 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 520 2080 0 0 {name=Ccw_ba
+value=1f
+m=1}
+C {lab_pin.sym} 520 2050 0 0 {name=l79_0 sig_type=std_logic lab=ba}
+C {lab_pin.sym} 520 2110 0 0 {name=l79_1 sig_type=std_logic lab=vss}
+T {stack net} 580 2120 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1040 2080 0 0 {name=Ccw_bc
+value=1f
+m=1}
+C {lab_pin.sym} 1040 2050 0 0 {name=l80_0 sig_type=std_logic lab=bc}
+C {lab_pin.sym} 1040 2110 0 0 {name=l80_1 sig_type=std_logic lab=vss}
+T {stack net} 1100 2120 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1560 2080 0 0 {name=Ccw_bd
+value=1f
+m=1}
+C {lab_pin.sym} 1560 2050 0 0 {name=l81_0 sig_type=std_logic lab=bd}
+C {lab_pin.sym} 1560 2110 0 0 {name=l81_1 sig_type=std_logic lab=vss}
+T {stack net} 1620 2120 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 2080 2080 0 0 {name=Ccw_be
+value=1f
+m=1}
+C {lab_pin.sym} 2080 2050 0 0 {name=l82_0 sig_type=std_logic lab=be}
+C {lab_pin.sym} 2080 2110 0 0 {name=l82_1 sig_type=std_logic lab=vss}
+T {stack net} 2140 2120 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 2600 2080 0 0 {name=Ccw_da
+value=1f
+m=1}
+C {lab_pin.sym} 2600 2050 0 0 {name=l83_0 sig_type=std_logic lab=da}
+C {lab_pin.sym} 2600 2110 0 0 {name=l83_1 sig_type=std_logic lab=vss}
+T {stack net} 2660 2120 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 0 2240 0 0 {name=Ccw_na
+value=1f
+m=1}
+C {lab_pin.sym} 0 2210 0 0 {name=l84_0 sig_type=std_logic lab=na}
+C {lab_pin.sym} 0 2270 0 0 {name=l84_1 sig_type=std_logic lab=vss}
+T {stack net} 60 2280 0 0 0.2 0.2 {layer=8}

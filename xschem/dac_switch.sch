@@ -229,3 +229,27 @@ m=1}
 C {lab_pin.sym} 520 450 0 0 {name=l19_0 sig_type=std_logic lab=nqb}
 C {lab_pin.sym} 520 510 0 0 {name=l19_1 sig_type=std_logic lab=vss}
 T {wire load} 580 520 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1040 480 0 0 {name=Ccw_enp1
+value=1f
+m=1}
+C {lab_pin.sym} 1040 450 0 0 {name=l20_0 sig_type=std_logic lab=enp1}
+C {lab_pin.sym} 1040 510 0 0 {name=l20_1 sig_type=std_logic lab=vss}
+T {stack net} 1100 520 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1560 480 0 0 {name=Ccw_enp2
+value=1f
+m=1}
+C {lab_pin.sym} 1560 450 0 0 {name=l21_0 sig_type=std_logic lab=enp2}
+C {lab_pin.sym} 1560 510 0 0 {name=l21_1 sig_type=std_logic lab=vss}
+T {stack net} 1620 520 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 2080 480 0 0 {name=Ccw_enm1
+value=1f
+m=1}
+C {lab_pin.sym} 2080 450 0 0 {name=l22_0 sig_type=std_logic lab=enm1}
+C {lab_pin.sym} 2080 510 0 0 {name=l22_1 sig_type=std_logic lab=vss}
+T {stack net} 2140 520 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 2600 480 0 0 {name=Ccw_enm2
+value=1f
+m=1}
+C {lab_pin.sym} 2600 450 0 0 {name=l23_0 sig_type=std_logic lab=enm2}
+C {lab_pin.sym} 2600 510 0 0 {name=l23_1 sig_type=std_logic lab=vss}
+T {stack net} 2660 520 0 0 0.2 0.2 {layer=8}

@@ -215,3 +215,9 @@ m=1}
 C {lab_pin.sym} 1040 450 0 0 {name=l20_0 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1040 510 0 0 {name=l20_1 sig_type=std_logic lab=vss}
 T {wire load} 1100 520 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1560 480 0 0 {name=Ccw_goff
+value=1f
+m=1}
+C {lab_pin.sym} 1560 450 0 0 {name=l21_0 sig_type=std_logic lab=goff}
+C {lab_pin.sym} 1560 510 0 0 {name=l21_1 sig_type=std_logic lab=vss}
+T {internal net} 1620 520 0 0 0.2 0.2 {layer=8}

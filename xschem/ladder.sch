@@ -291,3 +291,57 @@ m=1}
 C {lab_pin.sym} 2600 610 0 0 {name=l29_0 sig_type=std_logic lab=t13}
 C {lab_pin.sym} 2600 670 0 0 {name=l29_1 sig_type=std_logic lab=vss}
 T {tap route to two comparators} 2660 680 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 0 800 0 0 {name=Ccw_n1
+value=1f
+m=1}
+C {lab_pin.sym} 0 770 0 0 {name=l30_0 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 0 830 0 0 {name=l30_1 sig_type=std_logic lab=vss}
+T {internal net} 60 840 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 520 800 0 0 {name=Ccw_n2
+value=1f
+m=1}
+C {lab_pin.sym} 520 770 0 0 {name=l31_0 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 520 830 0 0 {name=l31_1 sig_type=std_logic lab=vss}
+T {internal net} 580 840 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1040 800 0 0 {name=Ccw_n4
+value=1f
+m=1}
+C {lab_pin.sym} 1040 770 0 0 {name=l32_0 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 1040 830 0 0 {name=l32_1 sig_type=std_logic lab=vss}
+T {internal net} 1100 840 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1560 800 0 0 {name=Ccw_n6
+value=1f
+m=1}
+C {lab_pin.sym} 1560 770 0 0 {name=l33_0 sig_type=std_logic lab=n6}
+C {lab_pin.sym} 1560 830 0 0 {name=l33_1 sig_type=std_logic lab=vss}
+T {internal net} 1620 840 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 2080 800 0 0 {name=Ccw_n8
+value=1f
+m=1}
+C {lab_pin.sym} 2080 770 0 0 {name=l34_0 sig_type=std_logic lab=n8}
+C {lab_pin.sym} 2080 830 0 0 {name=l34_1 sig_type=std_logic lab=vss}
+T {internal net} 2140 840 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 2600 800 0 0 {name=Ccw_n10
+value=1f
+m=1}
+C {lab_pin.sym} 2600 770 0 0 {name=l35_0 sig_type=std_logic lab=n10}
+C {lab_pin.sym} 2600 830 0 0 {name=l35_1 sig_type=std_logic lab=vss}
+T {internal net} 2660 840 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 0 960 0 0 {name=Ccw_n12
+value=1f
+m=1}
+C {lab_pin.sym} 0 930 0 0 {name=l36_0 sig_type=std_logic lab=n12}
+C {lab_pin.sym} 0 990 0 0 {name=l36_1 sig_type=std_logic lab=vss}
+T {internal net} 60 1000 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 520 960 0 0 {name=Ccw_n14
+value=1f
+m=1}
+C {lab_pin.sym} 520 930 0 0 {name=l37_0 sig_type=std_logic lab=n14}
+C {lab_pin.sym} 520 990 0 0 {name=l37_1 sig_type=std_logic lab=vss}
+T {internal net} 580 1000 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1040 960 0 0 {name=Ccw_n15
+value=1f
+m=1}
+C {lab_pin.sym} 1040 930 0 0 {name=l38_0 sig_type=std_logic lab=n15}
+C {lab_pin.sym} 1040 990 0 0 {name=l38_1 sig_type=std_logic lab=vss}
+T {internal net} 1100 1000 0 0 0.2 0.2 {layer=8}

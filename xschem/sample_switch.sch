@@ -309,3 +309,9 @@ m=1}
 C {lab_pin.sym} 0 770 0 0 {name=l30_0 sig_type=std_logic lab=b7}
 C {lab_pin.sym} 0 830 0 0 {name=l30_1 sig_type=std_logic lab=vss}
 T {wire load} 60 840 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 520 800 0 0 {name=Ccw_goff
+value=1f
+m=1}
+C {lab_pin.sym} 520 770 0 0 {name=l31_0 sig_type=std_logic lab=goff}
+C {lab_pin.sym} 520 830 0 0 {name=l31_1 sig_type=std_logic lab=vss}
+T {internal net} 580 840 0 0 0.2 0.2 {layer=8}

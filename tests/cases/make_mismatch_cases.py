@@ -15,19 +15,16 @@ NAMES = ["time", "v(vinp)", "v(vinn)", "v(xdut.phi1a)", "v(ph2ao)", "v(resp)", "
 
 
 def search(offsets):
-    """The bench's own search: three halvings of an 80 mV bracket, then full scale."""
-    low = [t - 0.04 for t in THRESHOLDS]
-    high = [t + 0.04 for t in THRESHOLDS]
-    levels = []
-    for j in range(18):
-        c = j % 6
-        level = (low[c] + high[c]) / 2
-        levels.append(level)
-        if level > THRESHOLDS[c] + offsets[c]:
-            high[c] = level
-        else:
-            low[c] = level
-    return levels + [0.395, -0.395]
+    """The bench's own search: 40 mV either side of each threshold, full scale, then one outward probe."""
+    trips = [t + o for t, o in zip(THRESHOLDS, offsets)]
+    below = [t - 0.04 > trip for t, trip in zip(THRESHOLDS, trips)]
+    above = [t + 0.04 > trip for t, trip in zip(THRESHOLDS, trips)]
+    levels = [t - 0.04 for t in THRESHOLDS] + [t + 0.04 for t in THRESHOLDS] + [0.395, -0.395]
+    unbracketed = [c for c in range(6) if below[c] == above[c]]
+    if unbracketed:
+        c = unbracketed[0]
+        levels.append(THRESHOLDS[c] - 0.08 if below[c] else THRESHOLDS[c] + 0.08)
+    return levels
 
 
 def record(offsets, full_scale_errors=(0.0, 0.0)):
@@ -39,7 +36,7 @@ def record(offsets, full_scale_errors=(0.0, 0.0)):
         local = n - 200 * j
         vin = levels[j] if local >= 50 else (levels[j - 1] if j > 0 else 0.0)
         bits = [levels[j] > trip for trip in trips]
-        extra = full_scale_errors[j - 18] if j >= 18 else 0.0
+        extra = full_scale_errors[j - 12] if j in (12, 13) else 0.0
         residue = 4 * levels[j] - (sum(bits) - 3) * VREF + extra if local >= 120 else 0.0
         previous = [levels[j - 1] > trip for trip in trips] if j > 0 else [False] * 6
         held = bits if local >= 100 else previous
@@ -56,8 +53,8 @@ def write(name, rows):
 
 if __name__ == "__main__":
     write("mismatch_centred.txt", record([0.0] * 6))
-    write("mismatch_offset.txt", record([0.0, 0.0, 0.0, 0.012, 0.0, 0.0]))
+    write("mismatch_outward_above.txt", record([0.0, 0.0, 0.0, 0.045, 0.0, 0.0]))
+    write("mismatch_outward_below.txt", record([0.0, 0.0, -0.045, 0.0, 0.0, 0.0]))
     write("mismatch_positive_worse.txt", record([0.0] * 6, (0.01, -0.004)))
     write("mismatch_negative_worse.txt", record([0.0] * 6, (0.004, -0.01)))
-    write("mismatch_unbracketed.txt", record([0.0, 0.0, 0.0, 0.035, 0.0, 0.0]))
-    write("mismatch_short.txt", record([0.0] * 6)[:-400])
+    write("mismatch_short.txt", record([0.0] * 6)[:-30])

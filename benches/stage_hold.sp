@@ -1,0 +1,51 @@
+metmdac held-input stage bench: five conversions of one level
+
+.include $ROOT/spice/metmdac.sp
+.include $ROOT/spice/mdac.sp
+.include $ROOT/spice/flash.sp
+.include $ROOT/build/sequencer/sequencer.spice
+.include $ROOT/benches/harness.sp
+
+.param level=0.135
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+
+* REFERENCES
+Xreferences vrefp vrefm vcm bench_references
+
+* BIAS CURRENT
+Ibias 0 ibias 10u
+Rbias ibias 0 1meg
+Cbias ibias 0 2p
+
+* INPUT
+Vinp_source vinp_source 0 {0.55 + level/2}
+Rinp vinp_source vinp 50
+Vinn_source vinn_source 0 {0.55 - level/2}
+Rinn vinn_source vinn 50
+
+* CLOCK AND ENABLE
+Vclk_source clk_source 0 pulse(0 {vdd} 1n 0.2n 0.2n 99.8n 200n)
+Xclk_buffer clk clk_source vbench 0 sg13g2_buf_1
+Venable_source enable_source 0 pwl(0 0 0.5n 0 0.7n {vdd})
+Xenable_buffer enable enable_source vbench 0 sg13g2_buf_1
+
+* STAGE
+Xdut vinp vinn vrefp vrefm vcm ibias clk enable ready resp resn d0 d1 d2 d3 d4 d5 ph2o ph2ao vdd 0 metmdac
+
+* LOADS
+Xnext resp resn ph2o ph2ao vbench bench_next_stage
+Xcode_loads d0 d1 d2 d3 d4 d5 ready vbench bench_code_loads
+
+.option method=gear reltol=1e-3 rshunt=1e10 klu
+.control
+set num_threads=1
+save v(resp) v(resn)
+tran 1n 1200n
+let residue = (v(resp)[length(time) - 1] - v(resn)[length(time) - 1]) * 1000
+echo "residue_mv = $&residue"
+rusage totcputime
+.endc
+.end
