@@ -56,7 +56,7 @@ stage: all
 # run must finish; a stopped run is listed with the time it stopped.
 SWEEP_LEVELS := -0.395,-0.370,-0.330,-0.290,-0.210,-0.175,-0.120,-0.090,-0.030,0.000,0.020,0.070,0.090,0.110,0.120,0.200,0.230,0.290,0.330,0.370
 SWEEP_FINE := $(shell seq -f '%.4f' 0.130 0.0005 0.1400 | paste -sd, -)
-SWEEP_JOBS ?= 4
+SWEEP_JOBS ?= 5
 
 solver-sweep: all
 	@mkdir -p build/sweeps

@@ -28,6 +28,7 @@ Rinn vinn_source vinn 50
 * CLOCK AND ENABLE
 Vclk_source clk_source 0 pulse(0 {vdd} 2n 0.2n 0.2n 99.8n 200n)
 Xclk_buffer clk clk_source vbench 0 sg13g2_buf_1
+Xstep_marks marks bench_step_marks fall=102n
 Venable_source enable_source 0 pwl(0 0 1n 0 1.2n {vdd})
 Xenable_buffer enable enable_source vbench 0 sg13g2_buf_1
 

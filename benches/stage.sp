@@ -47,6 +47,7 @@ Rinn vinn_source vinn 50
 * second, at 201 ns.
 Vclk_source clk_source 0 pulse(0 {vdd} 1n 0.2n 0.2n 99.8n 200n)
 Xclk_buffer clk clk_source vbench 0 sg13g2_buf_1
+Xstep_marks marks bench_step_marks fall=101n
 Venable_source enable_source 0 pwl(0 0 0.5n 0 0.7n {vdd})
 Xenable_buffer enable enable_source vbench 0 sg13g2_buf_1
 

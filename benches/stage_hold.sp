@@ -29,6 +29,7 @@ Rinn vinn_source vinn 50
 * CLOCK AND ENABLE
 Vclk_source clk_source 0 pulse(0 {vdd} 1n 0.2n 0.2n 99.8n 200n)
 Xclk_buffer clk clk_source vbench 0 sg13g2_buf_1
+Xstep_marks marks bench_step_marks fall=101n
 Venable_source enable_source 0 pwl(0 0 0.5n 0 0.7n {vdd})
 Xenable_buffer enable enable_source vbench 0 sg13g2_buf_1
 
@@ -42,10 +43,20 @@ Xcode_loads d0 d1 d2 d3 d4 d5 ready vbench bench_code_loads
 .option method=gear reltol=1e-3 rshunt=1e10 klu
 .control
 set num_threads=1
-save v(resp) v(resn)
+save v(resp) v(resn) v(ph2ao) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 tran 1n 1200n
-let residue = (v(resp)[length(time) - 1] - v(resn)[length(time) - 1]) * 1000
-echo "residue_mv = $&residue"
-rusage totcputime
+
+* LAST CONVERSION
+* Read at the last falling edge of ph2ao, the end of the fifth hold.
+meas tran judged when v(ph2ao)=0.5 fall=5
+meas tran residue find v(resp,resn) at=judged
+let code = 0
+foreach bit d0 d1 d2 d3 d4 d5
+  meas tran level find v($bit) at=judged
+  let code = code + (level gt 0.5)
+end
+let residue_mv = residue * 1000
+echo "residue_mv = $&residue_mv"
+echo "code = $&code"
 .endc
 .end

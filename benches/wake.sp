@@ -46,6 +46,7 @@ Vclk_source clk_source 0 pwl(
 + 3450.2n {vdd} 3550n {vdd} 3550.2n 0 3650n 0 3650.2n {vdd} 3750n {vdd} 3750.2n 0 3850n 0 3850.2n {vdd}
 + )
 Xclk_buffer clk clk_source vbench 0 sg13g2_buf_1
+Xstep_marks marks bench_step_marks fall=150n
 
 * STAGE
 Xdut vinp vinn vrefp vrefm vcm ibias clk enable ready resp resn d0 d1 d2 d3 d4 d5 ph2o ph2ao vdd 0 metmdac
