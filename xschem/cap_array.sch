@@ -4,454 +4,446 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p0 lab=topp}
-C {iopin.sym} -400 40 0 0 {name=p1 lab=topn}
-C {iopin.sym} -400 80 0 0 {name=p2 lab=bp0}
-C {iopin.sym} -400 120 0 0 {name=p3 lab=bp1}
-C {iopin.sym} -400 160 0 0 {name=p4 lab=bp2}
-C {iopin.sym} -400 200 0 0 {name=p5 lab=bp3}
-C {iopin.sym} -400 240 0 0 {name=p6 lab=bp4}
-C {iopin.sym} -400 280 0 0 {name=p7 lab=bp5}
-C {iopin.sym} -400 320 0 0 {name=p8 lab=bp6}
-C {iopin.sym} -400 360 0 0 {name=p9 lab=bp7}
-C {iopin.sym} -400 400 0 0 {name=p10 lab=bn0}
-C {iopin.sym} -400 440 0 0 {name=p11 lab=bn1}
-C {iopin.sym} -400 480 0 0 {name=p12 lab=bn2}
-C {iopin.sym} -400 520 0 0 {name=p13 lab=bn3}
-C {iopin.sym} -400 560 0 0 {name=p14 lab=bn4}
-C {iopin.sym} -400 600 0 0 {name=p15 lab=bn5}
-C {iopin.sym} -400 640 0 0 {name=p16 lab=bn6}
-C {iopin.sym} -400 680 0 0 {name=p17 lab=bn7}
-C {iopin.sym} -400 720 0 0 {name=p18 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cup0
+C {iopin.sym} -80 -260 3 0 {name=p0 lab=topp}
+C {iopin.sym} 80 -260 3 0 {name=p1 lab=topn}
+C {iopin.sym} -160 160 1 0 {name=p2 lab=bp0}
+C {iopin.sym} -260 160 1 0 {name=p3 lab=bp1}
+C {iopin.sym} -360 160 1 0 {name=p4 lab=bp2}
+C {iopin.sym} -460 160 1 0 {name=p5 lab=bp3}
+C {iopin.sym} -560 160 1 0 {name=p6 lab=bp4}
+C {iopin.sym} -660 160 1 0 {name=p7 lab=bp5}
+C {iopin.sym} -760 160 1 0 {name=p8 lab=bp6}
+C {iopin.sym} -860 160 1 0 {name=p9 lab=bp7}
+C {iopin.sym} 160 160 1 0 {name=p10 lab=bn0}
+C {iopin.sym} 260 160 1 0 {name=p11 lab=bn1}
+C {iopin.sym} 360 160 1 0 {name=p12 lab=bn2}
+C {iopin.sym} 460 160 1 0 {name=p13 lab=bn3}
+C {iopin.sym} 560 160 1 0 {name=p14 lab=bn4}
+C {iopin.sym} 660 160 1 0 {name=p15 lab=bn5}
+C {iopin.sym} 760 160 1 0 {name=p16 lab=bn6}
+C {iopin.sym} 860 160 1 0 {name=p17 lab=bn7}
+C {iopin.sym} -420 420 2 0 {name=p18 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -160 0 0 0 {name=Cup0
 model=cap_cmim
 spiceprefix=X
 w=12.86u
 l=12.86u
 m=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l0_0 sig_type=std_logic lab=topp}
-C {lab_pin.sym} 0 30 0 0 {name=l0_1 sig_type=std_logic lab=bp0}
-T {half unit Cu, 250 fF: kT/C and matching for 10 bits} 60 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=Cup1
+N -160 -30 -160 -90 {lab=topp}
+N -160 -90 -260 -90 {lab=topp}
+N -160 30 -160 90 {lab=bp0}
+N -160 90 -160 160 {lab=bp0}
+N -160 90 -120 90 {lab=bp0}
+C {capa.sym} -120 120 0 0 {name=Ccw_bp0
+value=3f
+m=1}
+C {lab_pin.sym} -120 150 0 0 {name=l0 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -260 0 0 0 {name=Cup1
 model=cap_cmim
 spiceprefix=X
 w=12.86u
 l=12.86u
 m=1}
-C {lab_pin.sym} 520 -30 0 0 {name=l1_0 sig_type=std_logic lab=topp}
-C {lab_pin.sym} 520 30 0 0 {name=l1_1 sig_type=std_logic lab=bp1}
-T {half unit Cu, same as the rest for ratio matching} 580 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=Cup2
+N -260 -30 -260 -90 {lab=topp}
+N -260 -90 -360 -90 {lab=topp}
+N -260 30 -260 90 {lab=bp1}
+N -260 90 -260 160 {lab=bp1}
+N -260 90 -220 90 {lab=bp1}
+C {capa.sym} -220 120 0 0 {name=Ccw_bp1
+value=3f
+m=1}
+C {lab_pin.sym} -220 150 0 0 {name=l1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -360 0 0 0 {name=Cup2
 model=cap_cmim
 spiceprefix=X
 w=12.86u
 l=12.86u
 m=1}
-C {lab_pin.sym} 1040 -30 0 0 {name=l2_0 sig_type=std_logic lab=topp}
-C {lab_pin.sym} 1040 30 0 0 {name=l2_1 sig_type=std_logic lab=bp2}
-T {half unit Cu, same as the rest for ratio matching} 1100 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=Cup3
+N -360 -30 -360 -90 {lab=topp}
+N -360 -90 -460 -90 {lab=topp}
+N -360 30 -360 90 {lab=bp2}
+N -360 90 -360 160 {lab=bp2}
+N -360 90 -320 90 {lab=bp2}
+C {capa.sym} -320 120 0 0 {name=Ccw_bp2
+value=3f
+m=1}
+C {lab_pin.sym} -320 150 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -460 0 0 0 {name=Cup3
 model=cap_cmim
 spiceprefix=X
 w=12.86u
 l=12.86u
 m=1}
-C {lab_pin.sym} 1560 -30 0 0 {name=l3_0 sig_type=std_logic lab=topp}
-C {lab_pin.sym} 1560 30 0 0 {name=l3_1 sig_type=std_logic lab=bp3}
-T {half unit Cu, same as the rest for ratio matching} 1620 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2080 0 0 0 {name=Cup4
+N -460 -30 -460 -90 {lab=topp}
+N -460 -90 -560 -90 {lab=topp}
+N -460 30 -460 90 {lab=bp3}
+N -460 90 -460 160 {lab=bp3}
+N -460 90 -420 90 {lab=bp3}
+C {capa.sym} -420 120 0 0 {name=Ccw_bp3
+value=3f
+m=1}
+C {lab_pin.sym} -420 150 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -560 0 0 0 {name=Cup4
 model=cap_cmim
 spiceprefix=X
 w=12.86u
 l=12.86u
 m=1}
-C {lab_pin.sym} 2080 -30 0 0 {name=l4_0 sig_type=std_logic lab=topp}
-C {lab_pin.sym} 2080 30 0 0 {name=l4_1 sig_type=std_logic lab=bp4}
-T {half unit Cu, same as the rest for ratio matching} 2140 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2600 0 0 0 {name=Cup5
+N -560 -30 -560 -90 {lab=topp}
+N -560 -90 -660 -90 {lab=topp}
+N -560 30 -560 90 {lab=bp4}
+N -560 90 -560 160 {lab=bp4}
+N -560 90 -520 90 {lab=bp4}
+C {capa.sym} -520 120 0 0 {name=Ccw_bp4
+value=3f
+m=1}
+C {lab_pin.sym} -520 150 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -660 0 0 0 {name=Cup5
 model=cap_cmim
 spiceprefix=X
 w=12.86u
 l=12.86u
 m=1}
-C {lab_pin.sym} 2600 -30 0 0 {name=l5_0 sig_type=std_logic lab=topp}
-C {lab_pin.sym} 2600 30 0 0 {name=l5_1 sig_type=std_logic lab=bp5}
-T {half unit Cu, same as the rest for ratio matching} 2660 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 0 160 0 0 {name=Cup6
+N -660 -30 -660 -90 {lab=topp}
+N -660 -90 -760 -90 {lab=topp}
+N -660 30 -660 90 {lab=bp5}
+N -660 90 -660 160 {lab=bp5}
+N -660 90 -620 90 {lab=bp5}
+C {capa.sym} -620 120 0 0 {name=Ccw_bp5
+value=3f
+m=1}
+C {lab_pin.sym} -620 150 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -760 0 0 0 {name=Cup6
 model=cap_cmim
 spiceprefix=X
 w=12.86u
 l=12.86u
 m=1}
-C {lab_pin.sym} 0 130 0 0 {name=l6_0 sig_type=std_logic lab=topp}
-C {lab_pin.sym} 0 190 0 0 {name=l6_1 sig_type=std_logic lab=bp6}
-T {half unit Cu, same as the rest for ratio matching} 60 200 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 520 160 0 0 {name=Cup7
+N -760 -30 -760 -90 {lab=topp}
+N -760 -90 -860 -90 {lab=topp}
+N -760 30 -760 90 {lab=bp6}
+N -760 90 -760 160 {lab=bp6}
+N -760 90 -720 90 {lab=bp6}
+C {capa.sym} -720 120 0 0 {name=Ccw_bp6
+value=3f
+m=1}
+C {lab_pin.sym} -720 150 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -860 0 0 0 {name=Cup7
 model=cap_cmim
 spiceprefix=X
 w=12.86u
 l=12.86u
 m=1}
-C {lab_pin.sym} 520 130 0 0 {name=l7_0 sig_type=std_logic lab=topp}
-C {lab_pin.sym} 520 190 0 0 {name=l7_1 sig_type=std_logic lab=bp7}
-T {half unit Cu, same as the rest for ratio matching} 580 200 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1040 160 0 0 {name=Cun0
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
+N -860 -30 -860 -90 {lab=topp}
+N -860 30 -860 90 {lab=bp7}
+N -860 90 -860 160 {lab=bp7}
+N -860 90 -820 90 {lab=bp7}
+C {capa.sym} -820 120 0 0 {name=Ccw_bp7
+value=3f
 m=1}
-C {lab_pin.sym} 1040 130 0 0 {name=l8_0 sig_type=std_logic lab=topn}
-C {lab_pin.sym} 1040 190 0 0 {name=l8_1 sig_type=std_logic lab=bn0}
-T {half unit Cu, 250 fF: kT/C and matching for 10 bits} 1100 200 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1560 160 0 0 {name=Cun1
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 1560 130 0 0 {name=l9_0 sig_type=std_logic lab=topn}
-C {lab_pin.sym} 1560 190 0 0 {name=l9_1 sig_type=std_logic lab=bn1}
-T {half unit Cu, same as the rest for ratio matching} 1620 200 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2080 160 0 0 {name=Cun2
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 2080 130 0 0 {name=l10_0 sig_type=std_logic lab=topn}
-C {lab_pin.sym} 2080 190 0 0 {name=l10_1 sig_type=std_logic lab=bn2}
-T {half unit Cu, same as the rest for ratio matching} 2140 200 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2600 160 0 0 {name=Cun3
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 2600 130 0 0 {name=l11_0 sig_type=std_logic lab=topn}
-C {lab_pin.sym} 2600 190 0 0 {name=l11_1 sig_type=std_logic lab=bn3}
-T {half unit Cu, same as the rest for ratio matching} 2660 200 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 0 320 0 0 {name=Cun4
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 0 290 0 0 {name=l12_0 sig_type=std_logic lab=topn}
-C {lab_pin.sym} 0 350 0 0 {name=l12_1 sig_type=std_logic lab=bn4}
-T {half unit Cu, same as the rest for ratio matching} 60 360 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 520 320 0 0 {name=Cun5
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 520 290 0 0 {name=l13_0 sig_type=std_logic lab=topn}
-C {lab_pin.sym} 520 350 0 0 {name=l13_1 sig_type=std_logic lab=bn5}
-T {half unit Cu, same as the rest for ratio matching} 580 360 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1040 320 0 0 {name=Cun6
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 1040 290 0 0 {name=l14_0 sig_type=std_logic lab=topn}
-C {lab_pin.sym} 1040 350 0 0 {name=l14_1 sig_type=std_logic lab=bn6}
-T {half unit Cu, same as the rest for ratio matching} 1100 360 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1560 320 0 0 {name=Cun7
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 1560 290 0 0 {name=l15_0 sig_type=std_logic lab=topn}
-C {lab_pin.sym} 1560 350 0 0 {name=l15_1 sig_type=std_logic lab=bn7}
-T {half unit Cu, same as the rest for ratio matching} 1620 360 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2080 320 0 0 {name=Cd0
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 2080 290 0 0 {name=l16_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2080 350 0 0 {name=l16_1 sig_type=std_logic lab=vss}
-T {edge dummy, keeps every unit inside the array} 2140 360 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2600 320 0 0 {name=Cd1
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 2600 290 0 0 {name=l17_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2600 350 0 0 {name=l17_1 sig_type=std_logic lab=vss}
-T {edge dummy} 2660 360 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 0 480 0 0 {name=Cd2
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 0 450 0 0 {name=l18_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 0 510 0 0 {name=l18_1 sig_type=std_logic lab=vss}
-T {edge dummy} 60 520 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 520 480 0 0 {name=Cd3
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 520 450 0 0 {name=l19_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 510 0 0 {name=l19_1 sig_type=std_logic lab=vss}
-T {edge dummy} 580 520 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1040 480 0 0 {name=Cd4
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 1040 450 0 0 {name=l20_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1040 510 0 0 {name=l20_1 sig_type=std_logic lab=vss}
-T {edge dummy} 1100 520 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1560 480 0 0 {name=Cd5
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 1560 450 0 0 {name=l21_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1560 510 0 0 {name=l21_1 sig_type=std_logic lab=vss}
-T {edge dummy} 1620 520 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2080 480 0 0 {name=Cd6
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 2080 450 0 0 {name=l22_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2080 510 0 0 {name=l22_1 sig_type=std_logic lab=vss}
-T {edge dummy} 2140 520 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2600 480 0 0 {name=Cd7
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 2600 450 0 0 {name=l23_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2600 510 0 0 {name=l23_1 sig_type=std_logic lab=vss}
-T {edge dummy} 2660 520 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 0 640 0 0 {name=Cd8
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 0 610 0 0 {name=l24_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 0 670 0 0 {name=l24_1 sig_type=std_logic lab=vss}
-T {edge dummy} 60 680 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 520 640 0 0 {name=Cd9
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 520 610 0 0 {name=l25_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 670 0 0 {name=l25_1 sig_type=std_logic lab=vss}
-T {edge dummy} 580 680 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1040 640 0 0 {name=Cd10
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 1040 610 0 0 {name=l26_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1040 670 0 0 {name=l26_1 sig_type=std_logic lab=vss}
-T {edge dummy} 1100 680 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1560 640 0 0 {name=Cd11
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 1560 610 0 0 {name=l27_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1560 670 0 0 {name=l27_1 sig_type=std_logic lab=vss}
-T {edge dummy} 1620 680 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2080 640 0 0 {name=Cd12
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 2080 610 0 0 {name=l28_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2080 670 0 0 {name=l28_1 sig_type=std_logic lab=vss}
-T {edge dummy} 2140 680 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2600 640 0 0 {name=Cd13
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 2600 610 0 0 {name=l29_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2600 670 0 0 {name=l29_1 sig_type=std_logic lab=vss}
-T {edge dummy} 2660 680 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=Cd14
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 0 770 0 0 {name=l30_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 0 830 0 0 {name=l30_1 sig_type=std_logic lab=vss}
-T {edge dummy} 60 840 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 520 800 0 0 {name=Cd15
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 520 770 0 0 {name=l31_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 830 0 0 {name=l31_1 sig_type=std_logic lab=vss}
-T {edge dummy} 580 840 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1040 800 0 0 {name=Cd16
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 1040 770 0 0 {name=l32_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1040 830 0 0 {name=l32_1 sig_type=std_logic lab=vss}
-T {edge dummy} 1100 840 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1560 800 0 0 {name=Cd17
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 1560 770 0 0 {name=l33_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1560 830 0 0 {name=l33_1 sig_type=std_logic lab=vss}
-T {edge dummy} 1620 840 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2080 800 0 0 {name=Cd18
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 2080 770 0 0 {name=l34_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2080 830 0 0 {name=l34_1 sig_type=std_logic lab=vss}
-T {edge dummy} 2140 840 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2600 800 0 0 {name=Cd19
-model=cap_cmim
-spiceprefix=X
-w=12.86u
-l=12.86u
-m=1}
-C {lab_pin.sym} 2600 770 0 0 {name=l35_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2600 830 0 0 {name=l35_1 sig_type=std_logic lab=vss}
-T {edge dummy} 2660 840 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 0 960 0 0 {name=Ccw_topp
+C {lab_pin.sym} -820 150 0 0 {name=l7 sig_type=std_logic lab=vss}
+N -160 -90 -80 -90 {lab=topp}
+N -80 -90 -80 -200 {lab=topp}
+N -80 -200 -80 -260 {lab=topp}
+N -80 -200 -200 -200 {lab=topp}
+C {capa.sym} -200 -170 0 0 {name=Ccw_topp
 value=24f
 m=1}
-C {lab_pin.sym} 0 930 0 0 {name=l36_0 sig_type=std_logic lab=topp}
-C {lab_pin.sym} 0 990 0 0 {name=l36_1 sig_type=std_logic lab=vss}
-T {shielded top-plate route to the OTA, 8 terminals} 60 1000 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 520 960 0 0 {name=Ccw_bp0
+C {lab_pin.sym} -200 -140 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 160 0 0 0 {name=Cun0
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
+m=1}
+N 160 -30 160 -90 {lab=topn}
+N 160 -90 260 -90 {lab=topn}
+N 160 30 160 90 {lab=bn0}
+N 160 90 160 160 {lab=bn0}
+N 160 90 200 90 {lab=bn0}
+C {capa.sym} 200 120 0 0 {name=Ccw_bn0
 value=3f
 m=1}
-C {lab_pin.sym} 520 930 0 0 {name=l37_0 sig_type=std_logic lab=bp0}
-C {lab_pin.sym} 520 990 0 0 {name=l37_1 sig_type=std_logic lab=vss}
-T {bottom-plate route} 580 1000 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1040 960 0 0 {name=Ccw_bp1
+C {lab_pin.sym} 200 150 0 0 {name=l9 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=Cun1
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
+m=1}
+N 260 -30 260 -90 {lab=topn}
+N 260 -90 360 -90 {lab=topn}
+N 260 30 260 90 {lab=bn1}
+N 260 90 260 160 {lab=bn1}
+N 260 90 300 90 {lab=bn1}
+C {capa.sym} 300 120 0 0 {name=Ccw_bn1
 value=3f
 m=1}
-C {lab_pin.sym} 1040 930 0 0 {name=l38_0 sig_type=std_logic lab=bp1}
-C {lab_pin.sym} 1040 990 0 0 {name=l38_1 sig_type=std_logic lab=vss}
-T {bottom-plate route} 1100 1000 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1560 960 0 0 {name=Ccw_bp2
+C {lab_pin.sym} 300 150 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 360 0 0 0 {name=Cun2
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
+m=1}
+N 360 -30 360 -90 {lab=topn}
+N 360 -90 460 -90 {lab=topn}
+N 360 30 360 90 {lab=bn2}
+N 360 90 360 160 {lab=bn2}
+N 360 90 400 90 {lab=bn2}
+C {capa.sym} 400 120 0 0 {name=Ccw_bn2
 value=3f
 m=1}
-C {lab_pin.sym} 1560 930 0 0 {name=l39_0 sig_type=std_logic lab=bp2}
-C {lab_pin.sym} 1560 990 0 0 {name=l39_1 sig_type=std_logic lab=vss}
-T {bottom-plate route} 1620 1000 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2080 960 0 0 {name=Ccw_bp3
+C {lab_pin.sym} 400 150 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 460 0 0 0 {name=Cun3
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
+m=1}
+N 460 -30 460 -90 {lab=topn}
+N 460 -90 560 -90 {lab=topn}
+N 460 30 460 90 {lab=bn3}
+N 460 90 460 160 {lab=bn3}
+N 460 90 500 90 {lab=bn3}
+C {capa.sym} 500 120 0 0 {name=Ccw_bn3
 value=3f
 m=1}
-C {lab_pin.sym} 2080 930 0 0 {name=l40_0 sig_type=std_logic lab=bp3}
-C {lab_pin.sym} 2080 990 0 0 {name=l40_1 sig_type=std_logic lab=vss}
-T {bottom-plate route} 2140 1000 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2600 960 0 0 {name=Ccw_bp4
+C {lab_pin.sym} 500 150 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 560 0 0 0 {name=Cun4
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
+m=1}
+N 560 -30 560 -90 {lab=topn}
+N 560 -90 660 -90 {lab=topn}
+N 560 30 560 90 {lab=bn4}
+N 560 90 560 160 {lab=bn4}
+N 560 90 600 90 {lab=bn4}
+C {capa.sym} 600 120 0 0 {name=Ccw_bn4
 value=3f
 m=1}
-C {lab_pin.sym} 2600 930 0 0 {name=l41_0 sig_type=std_logic lab=bp4}
-C {lab_pin.sym} 2600 990 0 0 {name=l41_1 sig_type=std_logic lab=vss}
-T {bottom-plate route} 2660 1000 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 0 1120 0 0 {name=Ccw_bp5
+C {lab_pin.sym} 600 150 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 660 0 0 0 {name=Cun5
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
+m=1}
+N 660 -30 660 -90 {lab=topn}
+N 660 -90 760 -90 {lab=topn}
+N 660 30 660 90 {lab=bn5}
+N 660 90 660 160 {lab=bn5}
+N 660 90 700 90 {lab=bn5}
+C {capa.sym} 700 120 0 0 {name=Ccw_bn5
 value=3f
 m=1}
-C {lab_pin.sym} 0 1090 0 0 {name=l42_0 sig_type=std_logic lab=bp5}
-C {lab_pin.sym} 0 1150 0 0 {name=l42_1 sig_type=std_logic lab=vss}
-T {bottom-plate route} 60 1160 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 520 1120 0 0 {name=Ccw_bp6
+C {lab_pin.sym} 700 150 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 760 0 0 0 {name=Cun6
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
+m=1}
+N 760 -30 760 -90 {lab=topn}
+N 760 -90 860 -90 {lab=topn}
+N 760 30 760 90 {lab=bn6}
+N 760 90 760 160 {lab=bn6}
+N 760 90 800 90 {lab=bn6}
+C {capa.sym} 800 120 0 0 {name=Ccw_bn6
 value=3f
 m=1}
-C {lab_pin.sym} 520 1090 0 0 {name=l43_0 sig_type=std_logic lab=bp6}
-C {lab_pin.sym} 520 1150 0 0 {name=l43_1 sig_type=std_logic lab=vss}
-T {bottom-plate route} 580 1160 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1040 1120 0 0 {name=Ccw_bp7
+C {lab_pin.sym} 800 150 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 860 0 0 0 {name=Cun7
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
+m=1}
+N 860 -30 860 -90 {lab=topn}
+N 860 30 860 90 {lab=bn7}
+N 860 90 860 160 {lab=bn7}
+N 860 90 900 90 {lab=bn7}
+C {capa.sym} 900 120 0 0 {name=Ccw_bn7
 value=3f
 m=1}
-C {lab_pin.sym} 1040 1090 0 0 {name=l44_0 sig_type=std_logic lab=bp7}
-C {lab_pin.sym} 1040 1150 0 0 {name=l44_1 sig_type=std_logic lab=vss}
-T {bottom-plate route} 1100 1160 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1560 1120 0 0 {name=Ccw_topn
+C {lab_pin.sym} 900 150 0 0 {name=l16 sig_type=std_logic lab=vss}
+N 160 -90 80 -90 {lab=topn}
+N 80 -90 80 -200 {lab=topn}
+N 80 -200 80 -260 {lab=topn}
+N 80 -200 200 -200 {lab=topn}
+C {capa.sym} 200 -170 0 0 {name=Ccw_topn
 value=24f
 m=1}
-C {lab_pin.sym} 1560 1090 0 0 {name=l45_0 sig_type=std_logic lab=topn}
-C {lab_pin.sym} 1560 1150 0 0 {name=l45_1 sig_type=std_logic lab=vss}
-T {shielded top-plate route to the OTA, 8 terminals} 1620 1160 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2080 1120 0 0 {name=Ccw_bn0
-value=3f
+C {lab_pin.sym} 200 -140 0 0 {name=l17 sig_type=std_logic lab=vss}
+T {Cf = two units (bp0, bp1 and bn0, bn1), flipped to the output in hold: gain of 4} -860 -330 0 0 0.3 0.3 {layer=8}
+T {Cu = 250 fF, 12.86 um square: kT/C at 85 C and matching for 10 bits} -860 -300 0 0 0.3 0.3 {layer=8}
+T {feedback} -350 -60 0 0 0.25 0.25 {layer=8}
+T {feedback} 190 -60 0 0 0.25 0.25 {layer=8}
+T {six DAC units, one per comparator decision} -820 50 0 0 0.25 0.25 {layer=8}
+T {six DAC units, one per comparator decision} 430 50 0 0 0.25 0.25 {layer=8}
+T {estimated wire loads: 24 fF on each shielded top-plate route, 3 fF on each bottom-plate route} -860 230 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} -250 420 0 0 {name=Cd0
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
 m=1}
-C {lab_pin.sym} 2080 1090 0 0 {name=l46_0 sig_type=std_logic lab=bn0}
-C {lab_pin.sym} 2080 1150 0 0 {name=l46_1 sig_type=std_logic lab=vss}
-T {bottom-plate route} 2140 1160 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2600 1120 0 0 {name=Ccw_bn1
-value=3f
+C {lab_pin.sym} -250 390 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -250 450 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -150 420 0 0 {name=Cd1
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
 m=1}
-C {lab_pin.sym} 2600 1090 0 0 {name=l47_0 sig_type=std_logic lab=bn1}
-C {lab_pin.sym} 2600 1150 0 0 {name=l47_1 sig_type=std_logic lab=vss}
-T {bottom-plate route} 2660 1160 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 0 1280 0 0 {name=Ccw_bn2
-value=3f
+C {lab_pin.sym} -150 390 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -150 450 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -50 420 0 0 {name=Cd2
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
 m=1}
-C {lab_pin.sym} 0 1250 0 0 {name=l48_0 sig_type=std_logic lab=bn2}
-C {lab_pin.sym} 0 1310 0 0 {name=l48_1 sig_type=std_logic lab=vss}
-T {bottom-plate route} 60 1320 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 520 1280 0 0 {name=Ccw_bn3
-value=3f
+C {lab_pin.sym} -50 390 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -50 450 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 50 420 0 0 {name=Cd3
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
 m=1}
-C {lab_pin.sym} 520 1250 0 0 {name=l49_0 sig_type=std_logic lab=bn3}
-C {lab_pin.sym} 520 1310 0 0 {name=l49_1 sig_type=std_logic lab=vss}
-T {bottom-plate route} 580 1320 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1040 1280 0 0 {name=Ccw_bn4
-value=3f
+C {lab_pin.sym} 50 390 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 50 450 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 150 420 0 0 {name=Cd4
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
 m=1}
-C {lab_pin.sym} 1040 1250 0 0 {name=l50_0 sig_type=std_logic lab=bn4}
-C {lab_pin.sym} 1040 1310 0 0 {name=l50_1 sig_type=std_logic lab=vss}
-T {bottom-plate route} 1100 1320 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1560 1280 0 0 {name=Ccw_bn5
-value=3f
+C {lab_pin.sym} 150 390 0 0 {name=l26 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 150 450 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 250 420 0 0 {name=Cd5
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
 m=1}
-C {lab_pin.sym} 1560 1250 0 0 {name=l51_0 sig_type=std_logic lab=bn5}
-C {lab_pin.sym} 1560 1310 0 0 {name=l51_1 sig_type=std_logic lab=vss}
-T {bottom-plate route} 1620 1320 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2080 1280 0 0 {name=Ccw_bn6
-value=3f
+C {lab_pin.sym} 250 390 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 250 450 0 0 {name=l29 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -250 550 0 0 {name=Cd6
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
 m=1}
-C {lab_pin.sym} 2080 1250 0 0 {name=l52_0 sig_type=std_logic lab=bn6}
-C {lab_pin.sym} 2080 1310 0 0 {name=l52_1 sig_type=std_logic lab=vss}
-T {bottom-plate route} 2140 1320 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2600 1280 0 0 {name=Ccw_bn7
-value=3f
+C {lab_pin.sym} -250 520 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -250 580 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 250 550 0 0 {name=Cd7
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
 m=1}
-C {lab_pin.sym} 2600 1250 0 0 {name=l53_0 sig_type=std_logic lab=bn7}
-C {lab_pin.sym} 2600 1310 0 0 {name=l53_1 sig_type=std_logic lab=vss}
-T {bottom-plate route} 2660 1320 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 250 520 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 250 580 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -250 680 0 0 {name=Cd8
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
+m=1}
+C {lab_pin.sym} -250 650 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -250 710 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 250 680 0 0 {name=Cd9
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
+m=1}
+C {lab_pin.sym} 250 650 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 250 710 0 0 {name=l37 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -250 810 0 0 {name=Cd10
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
+m=1}
+C {lab_pin.sym} -250 780 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -250 840 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 250 810 0 0 {name=Cd11
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
+m=1}
+C {lab_pin.sym} 250 780 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 250 840 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -250 940 0 0 {name=Cd12
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
+m=1}
+C {lab_pin.sym} -250 910 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -250 970 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 250 940 0 0 {name=Cd13
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
+m=1}
+C {lab_pin.sym} 250 910 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 250 970 0 0 {name=l45 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -250 1070 0 0 {name=Cd14
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
+m=1}
+C {lab_pin.sym} -250 1040 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -250 1100 0 0 {name=l47 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -150 1070 0 0 {name=Cd15
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
+m=1}
+C {lab_pin.sym} -150 1040 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -150 1100 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -50 1070 0 0 {name=Cd16
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
+m=1}
+C {lab_pin.sym} -50 1040 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -50 1100 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 50 1070 0 0 {name=Cd17
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
+m=1}
+C {lab_pin.sym} 50 1040 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 50 1100 0 0 {name=l53 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 150 1070 0 0 {name=Cd18
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
+m=1}
+C {lab_pin.sym} 150 1040 0 0 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 150 1100 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 250 1070 0 0 {name=Cd19
+model=cap_cmim
+spiceprefix=X
+w=12.86u
+l=12.86u
+m=1}
+C {lab_pin.sym} 250 1040 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 250 1100 0 0 {name=l57 sig_type=std_logic lab=vss}
+T {dummy ring: 20 units with both plates on vss,} -190 600 0 0 0.25 0.25 {layer=8}
+T {so that every active unit has the same neighbours} -190 625 0 0 0.25 0.25 {layer=8}
+T {and the same etch} -190 650 0 0 0.25 0.25 {layer=8}
