@@ -1,18 +1,17 @@
 # GRID
-# 6 x 6 units: the outer ring is dummies, the inner 4 x 4 is a checkerboard of the two sides
-# with each side's feedback pair on the centre diagonal. Lanes 1 to 5 run between the columns
-# and carry the summing-node straps, topn in the odd lanes and topp in the even ones.
-set unit 14.06          ;# Metal5 bottom plate of one unit
-set half 7.03
-set plate 6.23          ;# half width of the top plate on TopMetal1
-set pitch_x 17.46
-set pitch_y 16.26
+set half 7.03           ;# half the Metal5 bottom plate of one unit
+set plate 6.23          ;# half the top plate on TopMetal1
+set pitch_x 17.46       ;# 3.4 um lane: a 1.64 um strap with 1.64 um of TopMetal1 space each side
+set pitch_y 16.26       ;# 2.2 um row gap: a 1 um shield line with 0.6 um of Metal5 space each side
 set frame 3.0
 set x0 [expr {$frame + $half}]
 set y0 [expr {$frame + $half}]
 set width [expr {2 * $x0 + 5 * $pitch_x}]
 set height [expr {2 * $y0 + 5 * $pitch_y}]
 
+# PLACEMENT
+# The outer ring of the 6 x 6 grid is dummies. The inner 4 x 4 is a checkerboard of the two
+# sides with each feedback pair on a centre diagonal, so every side has its centroid at the centre.
 # column, row, net of the bottom plate, side
 set units {
     2 2 bp0 p   3 3 bp1 p
@@ -39,6 +38,8 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # UNIT
+# The kit's generator draws at the cell origin whatever the box, so the unit is drawn once in
+# a cell of its own and placed with getcell.
 load cap_unit -force
 box 0 0 0 0
 sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 12.86 l 12.86 doports 0}]
@@ -99,8 +100,9 @@ for {set col 0} {$col < 6} {incr col} {
 }
 
 # SUMMING-NODE STRAPS
-# Straps cover all four active rows and end in the middle of a dummy row, so every active unit
-# sees one strap of each side along its full height. topp leaves at the top, topn at the bottom.
+# topp takes the even lanes and leaves at the top, topn the odd lanes and the bottom, so the two
+# routes never run side by side. Straps end in the middle of a dummy row, so that every active
+# unit has one strap of each side along its full height.
 set bus_low [expr {$frame / 2.0}]
 set bus_high [expr {$height - $frame / 2.0}]
 for {set k 1} {$k <= 5} {incr k} {
@@ -125,11 +127,10 @@ foreach {col row net side} $units {
     set x [cx $col]
     set y [cy $row]
     if {$side eq "p"} {
-        set k [expr {$col <= 2 ? 2 : 4}]
+        set strap [lane [expr {2 * (($col + 1) / 2)}]]
     } else {
-        set k [expr {$col <= 2 ? ($col == 1 ? 1 : 3) : ($col == 3 ? 3 : 5)}]
+        set strap [lane [expr {2 * ($col / 2) + 1}]]
     }
-    set strap [lane $k]
     if {$strap < $x} {
         rect metal6 [expr {$strap - 0.82}] [expr {$y - 1.0}] [expr {$x - $plate}] [expr {$y + 1.0}]
     } else {
