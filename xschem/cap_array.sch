@@ -171,10 +171,10 @@ N 160 -90 80 -90 {lab=topn}
 N 80 -90 80 -260 {lab=topn}
 T {Cf = two units (bp0, bp1 and bn0, bn1), flipped to the output in hold: gain of 4} -860 -330 0 0 0.3 0.3 {layer=8}
 T {Cu = 250 fF, 12.86 um square: kT/C at 85 C and matching for 10 bits} -860 -300 0 0 0.3 0.3 {layer=8}
-T {feedback} -350 -60 0 0 0.25 0.25 {layer=8}
+T {feedback} -290 -60 0 0 0.25 0.25 {layer=8}
 T {feedback} 190 -60 0 0 0.25 0.25 {layer=8}
-T {six DAC units, one per comparator decision} -820 50 0 0 0.25 0.25 {layer=8}
-T {six DAC units, one per comparator decision} 430 50 0 0 0.25 0.25 {layer=8}
+T {six DAC units, one per comparator decision} -820 200 0 0 0.25 0.25 {layer=8}
+T {six DAC units, one per comparator decision} 430 200 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} -250 420 0 0 {name=Cd0
 model=cap_cmim
 spiceprefix=X
