@@ -25,7 +25,7 @@ def render(gds, png, size):
         raise ValueError(f"{gds}: expected one drawn top cell, found {len(tops)}")
 
     view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
+    view.set_config("background-color", "#000000")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(gds, True)
