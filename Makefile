@@ -14,7 +14,7 @@ DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells layouts sequencer stage solver-sweep test pytest signoff pending clean
+.PHONY: all cells layouts plots sequencer stage solver-sweep crossings test pytest signoff pending clean
 all: cells layouts sequencer
 
 # LEAVES
@@ -35,6 +35,13 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 \
 	  || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
+
+# LAYOUT PLOTS
+# Committed in doc/; remade by hand after a layout change.
+plots: $(DRAWN:%=doc/%.png)
+
+doc/%.png: build/layout/%.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $< $@
 
 # SEQUENCER
 sequencer: build/sequencer/sequencer.spice
@@ -71,6 +78,20 @@ solver-sweep: all
 	  else echo "$$name failed"; fi; \
 	done | tee build/sweeps/solver.txt
 	@echo "$$(grep -c finished build/sweeps/solver.txt) finished, $$(grep -vc finished build/sweeps/solver.txt) stopped or failed"
+
+# CROSSINGS
+# Each block's shortest bench at the crossings that the ranges allow, outside CI.
+CROSSING_BENCHES := ota_gbw loop switch_ron clockgen comparator
+
+crossings: all
+	@mkdir -p build/sweeps
+	-signoff sim sweeps/metmdac_sweeps.toml $(CROSSING_BENCHES) --corner ss_cold --at vdd=1.32 \
+	  -j $(SWEEP_JOBS) --out build/sweeps/slow_high > build/sweeps/slow_high.log 2>&1
+	-signoff sim sweeps/metmdac_sweeps.toml $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.08 \
+	  -j $(SWEEP_JOBS) --out build/sweeps/fast_low > build/sweeps/fast_low.log 2>&1
+	-signoff sim sweeps/metmdac_sweeps.toml $(CROSSING_BENCHES) --corner ss_bcs,ff_wcs \
+	  -j $(SWEEP_JOBS) --out build/sweeps/passives > build/sweeps/passives.log 2>&1
+	@grep -h "^row" build/sweeps/slow_high.log build/sweeps/fast_low.log build/sweeps/passives.log
 
 # CHECKS
 test: all pytest signoff pending

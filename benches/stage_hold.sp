@@ -47,12 +47,13 @@ save v(resp) v(resn) v(ph2ao) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 tran 1n 1200n
 
 * LAST CONVERSION
-* Read at the last falling edge of ph2ao, the end of the fifth hold.
-meas tran judged when v(ph2ao)=0.5 fall=5
-meas tran residue find v(resp,resn) at=judged
+* Read at the last falling edge of ph2ao, the end of the last hold.
+meas tran judged when v(ph2ao)=0.5 fall=last
+let differential = v(resp) - v(resn)
+meas tran residue find differential at=$&judged
 let code = 0
 foreach bit d0 d1 d2 d3 d4 d5
-  meas tran level find v($bit) at=judged
+  meas tran level find v($bit) at=$&judged
   let code = code + (level gt 0.5)
 end
 let residue_mv = residue * 1000

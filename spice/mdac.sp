@@ -47,8 +47,10 @@ Xcmfb outp outn cmc vcm vcmref phi1 phi1b phi2 phi2b pre preb vdd vss cmfb
 Xbias ibias vbp vbnc vbpc vlo vhi vcmref vx pd pdb vdd vss bias
 
 * WIRING
-* Estimated route loads between the blocks; the summing nodes carry theirs in
-* the capacitor array.
+* Estimated route loads between the blocks. The summing-node routes from the
+* capacitor array to the OTA and the flip-around switches are shielded.
+Ccw_sump sump vss 10f
+Ccw_sumn sumn vss 10f
 Ccw_fp fp vss 8f
 Ccw_fn fn vss 8f
 Ccw_vx vx vss 15f

@@ -75,9 +75,44 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   default stack is 2 um wide so that a late default still wins against the weaker tail. The stage gives no
   miss at tt. The default test of the comparator bench now fails at ss_cold (``default_ok = 0``) and stays
   listed.
-- **The stage transient stops with "timestep too small" at vrefp** at ss_cold and ff_hot, a few ns into some
-  holds, with trapezoidal and with gear integration, with 2 pF of reference decoupling, and with larger
-  iteration limits. The cause is not found yet, and the rows these runs feed stay listed.
+- **The stage transient stopped with "timestep too small" at vrefp** at every corner, a few ns into some
+  holds, and which conversions stopped changed with any perturbation of the deck. The node is only the first
+  one in the solver's order. Reproduced with the input held and five conversions (``stage_hold``), the stops
+  came at the first steep internal edge after a quiet stretch of 0.4 to 1 ns steps: phi2 rising inside the
+  clock generator, clkc as the comparators fire, and dl. The step that carries such an edge fails its Newton
+  iteration, and the retries at shorter steps fail down to 1e-21 s. An iteration limit of 100 did not help,
+  so the retries start from the failed iterate rather than from the last accepted point; the kit's PSP
+  devices are compiled models, which ngspice does not predict from their own history as it does its built-in
+  devices. Measured on a held-input run at tt (1.2 us): 1 ns ceiling 2205 points and 164 s, 0.4 ns ceiling
+  3851 points and 199 s, 0.25 ns ceiling 5565 points and 246 s, 0.2 ns ceiling 6656 points and 299 s,
+  backward Euler 407 s, breakpoints every 0.25 ns from 2.5 to 21.5 ns after each falling clk edge 4030 points
+  and 194 s. Every stage-level deck now places those breakpoints (``bench_step_marks`` in the bench harness),
+  so each of these edges is crossed in steps of 0.25 ns or less, for about 18% more CPU, and uses KLU, which
+  took 5% less. The ``solver-sweep`` target runs ``stage_hold`` at three corners over 20 levels across the
+  range and +130 to +140 mV in 0.5 mV steps; its result is below.
 - **Stage runs cost 50 s per cycle** with gear at reltol 1e-4 and a 0.2 ns step ceiling. A 1 ns ceiling and
   reltol 1e-3 move residues by under 0.05 mV on the same conversions and halve the cost; trapezoidal
   integration was faster still but stopped more often, so gear is kept.
+- **A late decision did not land on the default at ss_cold** (``comparator`` bench, ``default_ok = 0``). The
+  default was a 2 um stack that pulled the undecided latch output through the tail after dl, so it fought the
+  regenerating latch, and at ss_cold the late input won. The stack is gone. dl now sets qb as logic in the
+  output latch, beside setqb, and the output latch's lock-out keeps a later decision of the latch from
+  reaching q. The comparator bench gives ``default_ok = 1`` at ss_cold, with a decision time of 2.54 ns.
+- **Internal stack nets and routes between blocks carried no wire load.** The comparator's and DAC
+  switch's stack nets, the clock generator's internal nodes, the ladder's, the bias generator's and the
+  bootstrap nodes had none, and neither had the clock, decision, tap and bias routes between the blocks.
+  Each internal net now has 1 fF or more, and the routes in ``metmdac.sp``, ``mdac.sp`` and ``flash.sp``
+  have 8 to 40 fF by length and fan-out.
+
+## Benches and budget
+
+- **The Monte Carlo search took 21 stage cycles a sample**, three halvings of an 80 mV bracket for each
+  comparator. The residue at a trip is bounded by the larger residue of the two conversions that bracket it
+  plus four times the bracket, and a bracket of 40 mV either side of the nominal threshold already bounds it
+  at 360 mV. The search now converts each comparator once on either side, then plus and minus 0.395 V, and
+  adds one conversion 80 mV out only for a comparator whose trip lies outside its bracket: 14 or 15
+  conversions in 15 or 16 cycles. The bound can only lie above the true peak.
+- **The wake bench took 25 stage cycles.** The cases now follow each other with shorter gaps (wake with clk
+  running, power-down and wake with clk stopped high, power-down before ready and wake with clk stopped
+  low), in 19.3 cycles.
+
