@@ -8,8 +8,7 @@ N -560 -770 -560 -740 {lab=vloadp}
 N -560 -740 -560 -710 {lab=vloadp}
 N -560 -650 -560 -620 {lab=loadp}
 N -560 -620 -560 -590 {lab=loadp}
-N -560 -620 -500 -620 {lab=loadp}
-N -500 -620 -460 -620 {lab=loadp}
+N -560 -620 -460 -620 {lab=loadp}
 N -560 -530 -560 -500 {lab=outp}
 N -560 -500 -560 -440 {lab=outp}
 N -560 -440 -560 -350 {lab=outp}
@@ -18,8 +17,7 @@ N -560 -240 -560 -190 {lab=foldp}
 N -200 -620 -200 -570 {lab=tail}
 N -200 -540 -160 -540 {lab=tail}
 N -160 -620 -160 -540 {lab=tail}
-N -280 -540 -260 -540 {lab=sump}
-N -260 -540 -240 -540 {lab=sump}
+N -280 -540 -240 -540 {lab=sump}
 N -200 -510 -200 -240 {lab=foldp}
 N -200 -240 -200 -200 {lab=foldp}
 N -300 -240 -200 -240 {lab=foldp}
@@ -119,8 +117,7 @@ N 560 -770 560 -740 {lab=vloadn}
 N 560 -740 560 -710 {lab=vloadn}
 N 560 -650 560 -620 {lab=loadn}
 N 560 -620 560 -590 {lab=loadn}
-N 460 -620 500 -620 {lab=loadn}
-N 500 -620 560 -620 {lab=loadn}
+N 460 -620 560 -620 {lab=loadn}
 N 560 -530 560 -500 {lab=outn}
 N 560 -500 560 -440 {lab=outn}
 N 560 -440 560 -350 {lab=outn}
@@ -129,8 +126,7 @@ N 560 -240 560 -190 {lab=foldn}
 N 200 -620 200 -570 {lab=tail}
 N 160 -540 200 -540 {lab=tail}
 N 160 -620 160 -540 {lab=tail}
-N 240 -540 260 -540 {lab=sumn}
-N 260 -540 280 -540 {lab=sumn}
+N 240 -540 280 -540 {lab=sumn}
 N 200 -510 200 -240 {lab=foldn}
 N 200 -240 200 -200 {lab=foldn}
 N 200 -240 300 -240 {lab=foldn}
@@ -741,48 +737,6 @@ w=1u
 l=0.13u
 ng=1
 m=1}
-C {capa.sym} -460 -470 0 0 {name=Ccwoutp
-value=6f
-m=1}
-C {capa.sym} 460 -470 0 0 {name=Ccwoutn
-value=6f
-m=1}
-C {capa.sym} -260 -570 2 0 {name=Ccwsump
-value=3f
-m=1}
-C {capa.sym} 260 -570 2 0 {name=Ccwsumn
-value=3f
-m=1}
-C {capa.sym} -300 -210 0 0 {name=Ccwfoldp
-value=4f
-m=1}
-C {capa.sym} 300 -210 0 0 {name=Ccwfoldn
-value=4f
-m=1}
-C {capa.sym} -500 -650 2 0 {name=Ccwloadp
-value=3f
-m=1}
-C {capa.sym} 500 -650 2 0 {name=Ccwloadn
-value=3f
-m=1}
-C {capa.sym} 0 -590 0 0 {name=Ccwtail
-value=3f
-m=1}
-C {capa.sym} -620 -290 0 0 {name=Ccwgatenp
-value=3f
-m=1}
-C {capa.sym} 620 -290 0 0 {name=Ccwgatenn
-value=3f
-m=1}
-C {capa.sym} -640 -530 0 0 {name=Ccwgatepp
-value=3f
-m=1}
-C {capa.sym} 640 -530 0 0 {name=Ccwgatepn
-value=3f
-m=1}
-C {capa.sym} 0 -130 0 0 {name=Ccwcmc
-value=4f
-m=1}
 C {lab_pin.sym} -600 -800 0 0 {name=l0 sig_type=std_logic lab=pd}
 C {lab_pin.sym} -560 -830 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -560 -800 0 1 {name=l2 sig_type=std_logic lab=vdd}
@@ -800,165 +754,150 @@ C {lab_pin.sym} -400 -470 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -440 -530 0 0 {name=l14 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} -400 -560 0 0 {name=l15 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} -400 -530 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -460 -440 0 0 {name=l17 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -260 -600 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -300 -180 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -500 -680 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -820 -500 0 0 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -740 -590 0 0 {name=l22 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} -700 -620 0 0 {name=l23 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -700 -590 0 1 {name=l24 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -680 -260 0 0 {name=l25 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -640 -70 0 1 {name=l26 sig_type=std_logic lab=pd}
-C {lab_pin.sym} -680 -40 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -680 -70 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -640 -500 0 1 {name=l29 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -620 -260 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1140 -860 0 0 {name=l31 sig_type=std_logic lab=pd}
-C {lab_pin.sym} -1100 -890 0 0 {name=l32 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -1100 -860 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {lab_wire.sym} -1200 -800 0 0 {name=l34 sig_type=std_logic lab=bppv}
-C {lab_pin.sym} -860 -740 0 1 {name=l35 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -900 -740 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -1340 -740 0 0 {name=l37 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -1300 -740 0 1 {name=l38 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -860 -620 0 1 {name=l39 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} -900 -620 0 0 {name=l40 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -1340 -620 0 0 {name=l41 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} -1300 -620 0 1 {name=l42 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -900 -470 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -900 -500 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1300 -470 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1300 -500 0 1 {name=l46 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1020 -620 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1220 -620 0 0 {name=l48 sig_type=std_logic lab=vhi}
-C {lab_pin.sym} -1180 -620 0 1 {name=l49 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1140 -500 0 0 {name=l50 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -1100 -470 0 0 {name=l51 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1100 -500 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {lab_wire.sym} -940 -680 0 0 {name=l53 sig_type=std_logic lab=bppf1}
-C {lab_wire.sym} -1260 -680 0 0 {name=l54 sig_type=std_logic lab=bppf2}
-C {lab_wire.sym} -1140 -570 0 0 {name=l55 sig_type=std_logic lab=bppt}
-C {lab_wire.sym} -1100 -420 0 0 {name=l56 sig_type=std_logic lab=bppd}
-C {lab_pin.sym} -1140 -200 0 0 {name=l57 sig_type=std_logic lab=pd}
-C {lab_pin.sym} -1100 -230 0 0 {name=l58 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -1100 -200 0 1 {name=l59 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -1140 -80 0 0 {name=l60 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -1100 -80 0 1 {name=l61 sig_type=std_logic lab=vdd}
-C {lab_wire.sym} -1200 -140 0 0 {name=l62 sig_type=std_logic lab=bnpv}
-C {lab_pin.sym} -900 -80 0 0 {name=l63 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -1300 -80 0 1 {name=l64 sig_type=std_logic lab=vdd}
-C {lab_wire.sym} -1100 -280 0 0 {name=l65 sig_type=std_logic lab=bnpd}
-C {lab_pin.sym} -1220 40 0 0 {name=l66 sig_type=std_logic lab=vlo}
-C {lab_wire.sym} -1080 -20 0 0 {name=l67 sig_type=std_logic lab=bnpt}
-C {lab_pin.sym} -860 160 0 1 {name=l68 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} -900 160 0 0 {name=l69 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1340 160 0 0 {name=l70 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} -1300 160 0 1 {name=l71 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -860 280 0 1 {name=l72 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -900 310 0 1 {name=l73 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -900 280 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1340 280 0 0 {name=l75 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -1300 310 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1300 280 0 1 {name=l77 sig_type=std_logic lab=vss}
-C {lab_wire.sym} -940 220 0 0 {name=l78 sig_type=std_logic lab=bnpf1}
-C {lab_wire.sym} -1260 220 0 0 {name=l79 sig_type=std_logic lab=bnpf2}
-C {lab_wire.sym} -800 -560 0 0 {name=l80 sig_type=std_logic lab=gatepp}
-C {lab_wire.sym} -760 -200 0 0 {name=l81 sig_type=std_logic lab=gatenp}
-C {lab_pin.sym} 600 -800 0 1 {name=l82 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 560 -830 0 1 {name=l83 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 560 -800 0 0 {name=l84 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 600 -680 0 1 {name=l85 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 560 -680 0 0 {name=l86 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 560 -560 0 0 {name=l87 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 560 -320 0 0 {name=l88 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 600 -160 0 1 {name=l89 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 560 -130 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 560 -160 0 0 {name=l91 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 560 -740 0 0 {name=l92 sig_type=std_logic lab=vloadn}
-C {lab_pin.sym} 440 -470 0 1 {name=l93 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 400 -440 0 1 {name=l94 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 400 -470 0 0 {name=l95 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 -530 0 1 {name=l96 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 400 -560 0 1 {name=l97 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 400 -530 0 0 {name=l98 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 460 -440 0 1 {name=l99 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 260 -600 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 300 -180 0 1 {name=l101 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 -680 0 0 {name=l102 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 -500 0 1 {name=l103 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 -590 0 1 {name=l104 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 700 -620 0 1 {name=l105 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 700 -590 0 0 {name=l106 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 680 -260 0 1 {name=l107 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 -70 0 0 {name=l108 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 680 -40 0 1 {name=l109 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 680 -70 0 1 {name=l110 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 -500 0 0 {name=l111 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 -260 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1140 -860 0 1 {name=l113 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1100 -890 0 1 {name=l114 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1100 -860 0 0 {name=l115 sig_type=std_logic lab=vdd}
-C {lab_wire.sym} 1200 -800 0 0 {name=l116 sig_type=std_logic lab=bpnv}
-C {lab_pin.sym} 860 -740 0 0 {name=l117 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 900 -740 0 1 {name=l118 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1340 -740 0 1 {name=l119 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1300 -740 0 0 {name=l120 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 860 -620 0 0 {name=l121 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 900 -620 0 1 {name=l122 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1340 -620 0 1 {name=l123 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1300 -620 0 0 {name=l124 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 900 -470 0 0 {name=l125 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 900 -500 0 1 {name=l126 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1300 -470 0 1 {name=l127 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1300 -500 0 0 {name=l128 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 -620 0 1 {name=l129 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 -620 0 1 {name=l130 sig_type=std_logic lab=vhi}
-C {lab_pin.sym} 1180 -620 0 0 {name=l131 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1140 -500 0 1 {name=l132 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1100 -470 0 1 {name=l133 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1100 -500 0 0 {name=l134 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 940 -680 0 0 {name=l135 sig_type=std_logic lab=bpnf1}
-C {lab_wire.sym} 1260 -680 0 0 {name=l136 sig_type=std_logic lab=bpnf2}
-C {lab_wire.sym} 1140 -570 0 0 {name=l137 sig_type=std_logic lab=bpnt}
-C {lab_wire.sym} 1100 -420 0 0 {name=l138 sig_type=std_logic lab=bpnd}
-C {lab_pin.sym} 1140 -200 0 1 {name=l139 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1100 -230 0 1 {name=l140 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1100 -200 0 0 {name=l141 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1140 -80 0 1 {name=l142 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1100 -80 0 0 {name=l143 sig_type=std_logic lab=vdd}
-C {lab_wire.sym} 1200 -140 0 0 {name=l144 sig_type=std_logic lab=bnnv}
-C {lab_pin.sym} 900 -80 0 1 {name=l145 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1300 -80 0 0 {name=l146 sig_type=std_logic lab=vdd}
-C {lab_wire.sym} 1100 -280 0 0 {name=l147 sig_type=std_logic lab=bnnd}
-C {lab_pin.sym} 1220 40 0 1 {name=l148 sig_type=std_logic lab=vlo}
-C {lab_wire.sym} 1080 -20 0 0 {name=l149 sig_type=std_logic lab=bnnt}
-C {lab_pin.sym} 860 160 0 0 {name=l150 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 900 160 0 1 {name=l151 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1340 160 0 1 {name=l152 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 1300 160 0 0 {name=l153 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 860 280 0 0 {name=l154 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 900 310 0 0 {name=l155 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 900 280 0 1 {name=l156 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1340 280 0 1 {name=l157 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1300 310 0 1 {name=l158 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1300 280 0 0 {name=l159 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 940 220 0 0 {name=l160 sig_type=std_logic lab=bnnf1}
-C {lab_wire.sym} 1260 220 0 0 {name=l161 sig_type=std_logic lab=bnnf2}
-C {lab_wire.sym} 800 -560 0 0 {name=l162 sig_type=std_logic lab=gatepn}
-C {lab_wire.sym} 760 -200 0 0 {name=l163 sig_type=std_logic lab=gatenn}
-C {lab_pin.sym} -40 -800 0 0 {name=l164 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 0 -830 0 0 {name=l165 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 -800 0 1 {name=l166 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -40 -680 0 0 {name=l167 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 0 -680 0 1 {name=l168 sig_type=std_logic lab=vdd}
-C {lab_wire.sym} 0 -740 0 0 {name=l169 sig_type=std_logic lab=vtail}
-C {lab_wire.sym} -80 -620 0 0 {name=l170 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 0 -560 0 0 {name=l171 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 0 -160 0 0 {name=l172 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 0 -100 0 0 {name=l173 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 0 -440 0 1 {name=l174 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 0 -320 0 1 {name=l175 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -820 -500 0 0 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -740 -590 0 0 {name=l18 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} -700 -620 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -700 -590 0 1 {name=l20 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -680 -260 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -640 -70 0 1 {name=l22 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -680 -40 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -680 -70 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1140 -860 0 0 {name=l25 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -1100 -890 0 0 {name=l26 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1100 -860 0 1 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} -1200 -800 0 0 {name=l28 sig_type=std_logic lab=bppv}
+C {lab_pin.sym} -860 -740 0 1 {name=l29 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -900 -740 0 0 {name=l30 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1340 -740 0 0 {name=l31 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -1300 -740 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -860 -620 0 1 {name=l33 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} -900 -620 0 0 {name=l34 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1340 -620 0 0 {name=l35 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} -1300 -620 0 1 {name=l36 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -900 -470 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -900 -500 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1300 -470 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1300 -500 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1020 -620 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1220 -620 0 0 {name=l42 sig_type=std_logic lab=vhi}
+C {lab_pin.sym} -1180 -620 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1140 -500 0 0 {name=l44 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -1100 -470 0 0 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1100 -500 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {lab_wire.sym} -940 -680 0 0 {name=l47 sig_type=std_logic lab=bppf1}
+C {lab_wire.sym} -1260 -680 0 0 {name=l48 sig_type=std_logic lab=bppf2}
+C {lab_wire.sym} -1140 -570 0 0 {name=l49 sig_type=std_logic lab=bppt}
+C {lab_wire.sym} -1100 -420 0 0 {name=l50 sig_type=std_logic lab=bppd}
+C {lab_pin.sym} -1140 -200 0 0 {name=l51 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -1100 -230 0 0 {name=l52 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1100 -200 0 1 {name=l53 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1140 -80 0 0 {name=l54 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -1100 -80 0 1 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} -1200 -140 0 0 {name=l56 sig_type=std_logic lab=bnpv}
+C {lab_pin.sym} -900 -80 0 0 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1300 -80 0 1 {name=l58 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} -1100 -280 0 0 {name=l59 sig_type=std_logic lab=bnpd}
+C {lab_pin.sym} -1220 40 0 0 {name=l60 sig_type=std_logic lab=vlo}
+C {lab_wire.sym} -1080 -20 0 0 {name=l61 sig_type=std_logic lab=bnpt}
+C {lab_pin.sym} -860 160 0 1 {name=l62 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} -900 160 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1340 160 0 0 {name=l64 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} -1300 160 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -860 280 0 1 {name=l66 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -900 310 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -900 280 0 0 {name=l68 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1340 280 0 0 {name=l69 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -1300 310 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1300 280 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {lab_wire.sym} -940 220 0 0 {name=l72 sig_type=std_logic lab=bnpf1}
+C {lab_wire.sym} -1260 220 0 0 {name=l73 sig_type=std_logic lab=bnpf2}
+C {lab_wire.sym} -800 -560 0 0 {name=l74 sig_type=std_logic lab=gatepp}
+C {lab_wire.sym} -760 -200 0 0 {name=l75 sig_type=std_logic lab=gatenp}
+C {lab_pin.sym} 600 -800 0 1 {name=l76 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 560 -830 0 1 {name=l77 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 560 -800 0 0 {name=l78 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 -680 0 1 {name=l79 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 560 -680 0 0 {name=l80 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 560 -560 0 0 {name=l81 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 560 -320 0 0 {name=l82 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 -160 0 1 {name=l83 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 560 -130 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 560 -160 0 0 {name=l85 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 560 -740 0 0 {name=l86 sig_type=std_logic lab=vloadn}
+C {lab_pin.sym} 440 -470 0 1 {name=l87 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 400 -440 0 1 {name=l88 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 400 -470 0 0 {name=l89 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 -530 0 1 {name=l90 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 400 -560 0 1 {name=l91 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 400 -530 0 0 {name=l92 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 -500 0 1 {name=l93 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 -590 0 1 {name=l94 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 700 -620 0 1 {name=l95 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 -590 0 0 {name=l96 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 -260 0 1 {name=l97 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 -70 0 0 {name=l98 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 680 -40 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 -70 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1140 -860 0 1 {name=l101 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1100 -890 0 1 {name=l102 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1100 -860 0 0 {name=l103 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 1200 -800 0 0 {name=l104 sig_type=std_logic lab=bpnv}
+C {lab_pin.sym} 860 -740 0 0 {name=l105 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 900 -740 0 1 {name=l106 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1340 -740 0 1 {name=l107 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1300 -740 0 0 {name=l108 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 -620 0 0 {name=l109 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 900 -620 0 1 {name=l110 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1340 -620 0 1 {name=l111 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1300 -620 0 0 {name=l112 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 900 -470 0 0 {name=l113 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 -500 0 1 {name=l114 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 -470 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 -500 0 0 {name=l116 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 -620 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 -620 0 1 {name=l118 sig_type=std_logic lab=vhi}
+C {lab_pin.sym} 1180 -620 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1140 -500 0 1 {name=l120 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1100 -470 0 1 {name=l121 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 -500 0 0 {name=l122 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 940 -680 0 0 {name=l123 sig_type=std_logic lab=bpnf1}
+C {lab_wire.sym} 1260 -680 0 0 {name=l124 sig_type=std_logic lab=bpnf2}
+C {lab_wire.sym} 1140 -570 0 0 {name=l125 sig_type=std_logic lab=bpnt}
+C {lab_wire.sym} 1100 -420 0 0 {name=l126 sig_type=std_logic lab=bpnd}
+C {lab_pin.sym} 1140 -200 0 1 {name=l127 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1100 -230 0 1 {name=l128 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1100 -200 0 0 {name=l129 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1140 -80 0 1 {name=l130 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1100 -80 0 0 {name=l131 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 1200 -140 0 0 {name=l132 sig_type=std_logic lab=bnnv}
+C {lab_pin.sym} 900 -80 0 1 {name=l133 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 -80 0 0 {name=l134 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 1100 -280 0 0 {name=l135 sig_type=std_logic lab=bnnd}
+C {lab_pin.sym} 1220 40 0 1 {name=l136 sig_type=std_logic lab=vlo}
+C {lab_wire.sym} 1080 -20 0 0 {name=l137 sig_type=std_logic lab=bnnt}
+C {lab_pin.sym} 860 160 0 0 {name=l138 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 900 160 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1340 160 0 1 {name=l140 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 1300 160 0 0 {name=l141 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 280 0 0 {name=l142 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 900 310 0 0 {name=l143 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 280 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1340 280 0 1 {name=l145 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1300 310 0 1 {name=l146 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 280 0 0 {name=l147 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 940 220 0 0 {name=l148 sig_type=std_logic lab=bnnf1}
+C {lab_wire.sym} 1260 220 0 0 {name=l149 sig_type=std_logic lab=bnnf2}
+C {lab_wire.sym} 800 -560 0 0 {name=l150 sig_type=std_logic lab=gatepn}
+C {lab_wire.sym} 760 -200 0 0 {name=l151 sig_type=std_logic lab=gatenn}
+C {lab_pin.sym} -40 -800 0 0 {name=l152 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 0 -830 0 0 {name=l153 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 -800 0 1 {name=l154 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -40 -680 0 0 {name=l155 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 0 -680 0 1 {name=l156 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 0 -740 0 0 {name=l157 sig_type=std_logic lab=vtail}
+C {lab_wire.sym} -80 -620 0 0 {name=l158 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 0 -440 0 1 {name=l159 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 -320 0 1 {name=l160 sig_type=std_logic lab=vdd}
 T {same density as the load} -535 -792 0 0 0.2 0.2 {layer=8}
 T {2 units, 19 uA} -535 -672 0 0 0.2 0.2 {layer=8}
 T {weak inversion, 0.15 V at the high swing end} -535 -552 0 0 0.2 0.2 {layer=8}
@@ -967,16 +906,10 @@ T {half the tail plus one load; half the unit's W/L for less gm and noise} -535 
 T {near weak inversion for gm, area for flicker noise} -175 -532 0 0 0.2 0.2 {layer=8}
 T {output to vcm} -375 -462 0 0 0.2 0.2 {layer=8}
 T {output to vcm} -375 -522 0 0 0.2 0.2 {layer=8}
-T {wire load} -475 -475 0 1 0.2 0.2 {layer=8}
-T {wire load} -275 -575 0 1 0.2 0.2 {layer=8}
-T {wire load} -315 -215 0 1 0.2 0.2 {layer=8}
-T {wire load} -485 -655 0 0 0.2 0.2 {layer=8}
 T {booster unity gain between the closed-loop bandwidth and the folding pole} -835 -535 0 1 0.2 0.2 {layer=8}
 T {cascode off} -675 -582 0 0 0.2 0.2 {layer=8}
 T {booster unity gain between the closed-loop bandwidth and the folding pole} -695 -295 0 1 0.2 0.2 {layer=8}
 T {cascode off} -655 -62 0 0 0.2 0.2 {layer=8}
-T {wire load} -625 -535 0 0 0.2 0.2 {layer=8}
-T {wire load} -605 -295 0 0 0.2 0.2 {layer=8}
 T {header} -1075 -852 0 0 0.2 0.2 {layer=8}
 T {half unit source} -925 -732 0 1 0.2 0.2 {layer=8}
 T {half unit source} -1275 -732 0 0 0.2 0.2 {layer=8}
@@ -1005,16 +938,10 @@ T {half the tail plus one load; half the unit's W/L for less gm and noise} 535 -
 T {near weak inversion for gm, area for flicker noise} 175 -532 0 1 0.2 0.2 {layer=8}
 T {output to vcm} 375 -462 0 1 0.2 0.2 {layer=8}
 T {output to vcm} 375 -522 0 1 0.2 0.2 {layer=8}
-T {wire load} 475 -475 0 0 0.2 0.2 {layer=8}
-T {wire load} 275 -575 0 0 0.2 0.2 {layer=8}
-T {wire load} 315 -215 0 0 0.2 0.2 {layer=8}
-T {wire load} 485 -655 0 1 0.2 0.2 {layer=8}
 T {booster unity gain between the closed-loop bandwidth and the folding pole} 835 -535 0 0 0.2 0.2 {layer=8}
 T {cascode off} 675 -582 0 1 0.2 0.2 {layer=8}
 T {booster unity gain between the closed-loop bandwidth and the folding pole} 695 -295 0 0 0.2 0.2 {layer=8}
 T {cascode off} 655 -62 0 1 0.2 0.2 {layer=8}
-T {wire load} 625 -535 0 1 0.2 0.2 {layer=8}
-T {wire load} 605 -295 0 1 0.2 0.2 {layer=8}
 T {header} 1075 -852 0 1 0.2 0.2 {layer=8}
 T {half unit source} 925 -732 0 0 0.2 0.2 {layer=8}
 T {half unit source} 1275 -732 0 1 0.2 0.2 {layer=8}
@@ -1037,7 +964,5 @@ T {half unit sink, wider against the narrow-width threshold rise} 925 288 0 0 0.
 T {half unit sink, wider against the narrow-width threshold rise} 1275 288 0 1 0.2 0.2 {layer=8}
 T {same density as the tail, so the drop matches the bias} 25 -792 0 0 0.2 0.2 {layer=8}
 T {14 units, 131 uA} 25 -672 0 0 0.2 0.2 {layer=8}
-T {wire load} 15 -595 0 0 0.2 0.2 {layer=8}
-T {wire load} 15 -135 0 0 0.2 0.2 {layer=8}
 T {0.5 um has the lowest mid-rail threshold} 25 -432 0 0 0.2 0.2 {layer=8}
 T {about 3 kOhm with the NMOS at ss_cold} 25 -312 0 0 0.2 0.2 {layer=8}

@@ -1,0 +1,292 @@
+# Cells are deleted before they are loaded, because load reads a stale .mag
+# of an earlier run and the generators would draw over it.
+file delete -force ota.mag
+load ota -force
+
+set grid 0.005
+proc g {value} { return [expr {round($value / $::grid) * $::grid}] }
+proc rect {layer x1 y1 x2 y2} {
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+proc pad {layer x y {half 0.15}} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
+
+# DEVICE CELLS
+# Every device is drawn once at its cell's origin by the kit's generator.
+# Finger pitch is l + 0.38 um, the guard ring centre sits 0.51 um outside the
+# outer strips and w/2 + 0.59 um above and below the origin. Gate contacts at
+# both ends keep pSD clear of the gate ends, so the gates are left on Metal1
+# and the source and drain strips are shortened to pass the lower contact row.
+proc pitch {l} { return [expr {$l + 0.38}] }
+proc halfwidth {l nf} { return [expr {$nf * [pitch $l] / 2.0 + 0.51}] }
+proc halfheight {w} { return [expr {$w / 2.0 + 0.59}] }
+
+proc device {type w l nf} {
+    set cell [string map {. p} "${type}_w${w}_l${l}_nf${nf}"]
+    if {[lsearch [cellname list allcells] $cell] < 0} {
+        file delete -force $cell.mag
+        load $cell -force
+        box 0 0 0 0
+        set params [dict merge [sg13g2::sg13_lv_${type}mos_defaults] \
+            [list w $w l $l nf $nf guard 1 topc 1 botc 1 conn_gates 1 viagate 0 viasrc 70 viadrn 70 doports 0]]
+        sg13g2::sg13_lv_${type}mos_draw $params
+        save $cell
+        load ota
+    }
+    return $cell
+}
+
+proc device_mim {w l} {
+    set cell "mim_w${w}_l${l}"
+    file delete -force $cell.mag
+    load $cell -force
+    box 0 0 0 0
+    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $w l $l doports 0]]
+    save $cell
+    load ota
+    return $cell
+}
+
+# ROWS
+# Each row, from the bottom: gap between groups, then groups of abutted
+# instances {type w l nf even-strip-net odd-strip-net gate bulk}. A group
+# shares one guard ring, so its instances have one finger width.
+set dummy {p 5 0.3 1 tail tail tail tail}
+set inp {p 5 0.3 3 foldp tail sump tail}
+set inn {p 5 0.3 3 foldn tail sumn tail}
+set sinkp {n 10 2 3 foldp vss cmc vss}
+set sinkn {n 10 2 3 foldn vss cmc vss}
+set loadp {p 10 1 1 loadp vloadp vbp vdd}
+set loadn {p 10 1 1 loadn vloadn vbp vdd}
+
+set rows {}
+# folding sinks, interdigitated
+lappend rows [list 1.0 [list [list $sinkp $sinkn $sinkp $sinkn $sinkp $sinkn]]]
+# NMOS cascodes, reset and power-down switches
+lappend rows {1.0 {
+    {{n 1 0.5 1 outp vcm pd vss}}
+    {{n 10 0.5 2 foldp outp gatenp vss}}
+    {{n 4 0.5 1 outp outn phi1 vss}}
+    {{n 10 0.5 2 foldn outn gatenn vss}}
+    {{n 1 0.5 1 outn vcm pd vss}}}}
+# NMOS half of the boosters of the NMOS cascodes
+lappend rows {1.0 {
+    {{n 1 0.13 1 gatenp vss pd vss}}
+    {{n 3.25 1 2 vss bnpf1 vbn vss} {n 3.25 1 2 vss bnpf2 vbn vss}}
+    {{n 2.5 0.5 1 gatenp bnpf1 vbnc vss} {n 2.5 0.5 1 bnpd bnpf2 vbnc vss}}
+    {{n 2.5 0.5 1 bnnd bnnf2 vbnc vss} {n 2.5 0.5 1 gatenn bnnf1 vbnc vss}}
+    {{n 3.25 1 2 vss bnnf2 vbn vss} {n 3.25 1 2 vss bnnf1 vbn vss}}
+    {{n 1 0.13 1 gatenn vss pd vss}}}}
+# NMOS half of the boosters of the PMOS cascodes
+lappend rows {1.0 {
+    {{n 2.5 0.5 2 bppf1 bppt senseloadp vss} {n 2.5 0.5 2 bppf2 bppt vhi vss}
+     {n 2.5 1 2 vss bppt vbn vss} {n 2.5 1 1 gatepp vss bppd vss} {n 2.5 1 1 bppd vss bppd vss}}
+    {{n 2.5 1 1 bpnd vss bpnd vss} {n 2.5 1 1 gatepn vss bpnd vss} {n 2.5 1 2 vss bpnt vbn vss}
+     {n 2.5 0.5 2 bpnf2 bpnt vhi vss} {n 2.5 0.5 2 bpnf1 bpnt senseloadn vss}}}}
+# input pair, common centroid in two rows with dummies at the ends
+lappend rows [list 3.0 [list [list $dummy $inp $inn $inn $inp $dummy]]]
+lappend rows [list 3.0 [list [list $dummy $inn $inp $inp $inn $dummy]]]
+# tail and its power-down header, split about the axis
+lappend rows {3.0 {
+    {{p 10 0.13 7 vdd vtail pd vdd} {p 10 1 14 tail vtail vbp vdd} {p 10 0.13 7 vtail vdd pd vdd}}}}
+# PMOS loads interdigitated between the PMOS cascodes and the load headers
+lappend rows [list 3.0 [list [list {p 10 0.13 2 vdd vloadp pd vdd} {p 10 0.5 3 outp loadp gatepp vdd} \
+    $loadp $loadn $loadn $loadp {p 10 0.5 3 outn loadn gatepn vdd} {p 10 0.13 2 vdd vloadn pd vdd}]]]
+# PMOS half of the boosters of the NMOS cascodes
+lappend rows {3.0 {
+    {{p 2.5 0.13 4 vdd bnpv pd vdd} {p 2.5 1 2 bnpv bnpt vbp vdd} {p 2.5 1 1 gatenp bnpv bnpd vdd}
+     {p 2.5 1 1 bnpd bnpv bnpd vdd}}
+    {{p 2.5 0.5 2 bnpt bnpf1 sensefoldp bnpt} {p 2.5 0.5 2 bnpt bnpf2 vlo bnpt}}
+    {{p 2.5 0.5 2 bnnt bnnf2 vlo bnnt} {p 2.5 0.5 2 bnnt bnnf1 sensefoldn bnnt}}
+    {{p 2.5 1 1 bnnd bnnv bnnd vdd} {p 2.5 1 1 gatenn bnnv bnnd vdd} {p 2.5 1 2 bnnv bnnt vbp vdd}
+     {p 2.5 0.13 4 vdd bnnv pd vdd}}}}
+# PMOS half of the boosters of the PMOS cascodes, output power-down and reset
+lappend rows {3.0 {
+    {{p 2.5 0.13 4 vdd bppv pd vdd} {p 2.5 1 2 bppv bppf1 vbp vdd} {p 2.5 1 2 bppv bppf2 vbp vdd}
+     {p 2.5 0.5 1 gatepp bppf1 vbpc vdd} {p 2.5 0.5 1 bppd bppf2 vbpc vdd}}
+    {{p 1 0.13 1 gatepp vdd pdb vdd}}
+    {{p 1 0.5 1 outp vcm pdb vdd}}
+    {{p 8 0.5 1 outp outn phi1b vdd}}
+    {{p 1 0.5 1 outn vcm pdb vdd}}
+    {{p 1 0.13 1 gatepn vdd pdb vdd}}
+    {{p 2.5 0.5 1 bpnd bpnf2 vbpc vdd} {p 2.5 0.5 1 gatepn bpnf1 vbpc vdd} {p 2.5 1 2 bpnv bpnf2 vbp vdd}
+     {p 2.5 1 2 bpnv bpnf1 vbp vdd} {p 2.5 0.13 4 vdd bpnv pd vdd}}}}
+
+# TRACKS
+# Metal3 lanes below each row for strips and rings, above it for gates. Nets
+# on one lane lie on opposite sides of the axis.
+set lanes {
+    {{vss} {foldp} {foldn}}                                   {{cmc}}
+    {{vss} {foldp foldn} {outp} {outn} {vcm}}                 {{gatenp gatenn} {phi1} {pd}}
+    {{vss} {gatenp gatenn} {bnpf1 bnnf1} {bnpf2 bnnf2} {bnpd bnnd}} {{pd} {vbn} {vbnc}}
+    {{vss} {bppf1 bpnf1} {bppf2 bpnf2} {bppt bpnt} {gatepp gatepn} {bppd bpnd}} {{senseloadp senseloadn} {vhi} {vbn} {bppd bpnd}}
+    {{tail} {foldp} {foldn}}                                  {{tail} {sump} {sumn}}
+    {{tail} {foldp} {foldn}}                                  {{tail} {sump} {sumn}}
+    {{vdd} {vtail} {tail}}                                    {{pd} {vbp}}
+    {{vdd} {vloadp} {vloadn} {loadp} {loadn} {outp} {outn}}   {{pd} {gatepp gatepn} {vbp}}
+    {{vdd} {bnpv bnnv} {bnpt bnnt} {gatenp gatenn} {bnpd bnnd} {bnpf1 bnnf1} {bnpf2 bnnf2}}
+        {{pd} {vbp} {bnpd bnnd} {sensefoldp sensefoldn} {vlo}}
+    {{vdd} {bppv bpnv} {bppf1 bpnf1} {bppf2 bpnf2} {gatepp gatepn} {bppd bpnd} {outp} {outn} {vcm}}
+        {{pd} {vbp} {vbpc} {pdb} {phi1b}}
+}
+
+# Metal4 risers join a net's lanes in different channels
+set risers {
+    vss {-24.0 24.0} vdd {-23.0 23.0} tail 0.0 pd -1.0 vbp 1.0 vbn -2.0 vcm 2.0
+    foldp -3.0 foldn 3.0 outp -4.0 outn 4.0 gatenp -5.0 gatenn 5.0 gatepp -6.0 gatepn 6.0
+    sump -7.0 sumn 7.0 bnpf1 -8.0 bnnf1 8.0 bnpf2 -9.0 bnnf2 9.0 bnpd -10.0 bnnd 10.0
+    bppf1 -11.0 bpnf1 11.0 bppf2 -12.0 bpnf2 12.0 bppd -13.0 bpnd 13.0
+}
+
+set lanepitch 0.6
+set clearance 0.9
+
+# PLACEMENT AND STRAPS
+set base 0.0
+set index 0
+set spans [dict create]
+foreach row $rows {sdlanes gatelanes} $lanes {
+    lassign $row gap groups
+    set base [expr {$base + $clearance + ([llength $sdlanes] - 1) * $lanepitch + $clearance}]
+    set lane [dict create]
+    foreach names $sdlanes {
+        set y [expr {$base - $clearance - [lsearch $sdlanes $names] * $lanepitch}]
+        foreach net $names { dict set lane sd,$net $y }
+    }
+
+    # row width and height
+    set width [expr {$gap * ([llength $groups] - 1)}]
+    set height 0
+    foreach group $groups {
+        foreach inst $group {
+            lassign $inst type w l nf
+            set width [expr {$width + 2 * [halfwidth $l $nf]}]
+            set height [expr {max($height, 2 * [halfheight $w])}]
+        }
+    }
+    set top [expr {$base + $height}]
+    dict set rowbase $index $base
+    dict set rowtop $index $top
+    foreach names $gatelanes {
+        set y [expr {$top + $clearance + [lsearch $gatelanes $names] * $lanepitch}]
+        foreach net $names { dict set lane gate,$net $y }
+    }
+
+    set x [expr {-$width / 2.0}]
+    foreach group $groups {
+        lassign [lindex $group 0] type w
+        set net [lindex [lindex $group 0] 7]
+        set y [dict get $lane sd,$net]
+        pad via1 $x $base
+        rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $base
+        dict lappend spans $index,sd,$net $x
+        foreach inst $group {
+            lassign $inst type w l nf even odd gate bulk
+            set half [halfwidth $l $nf]
+            set cx [g [expr {$x + $half}]]
+            set cy [g [expr {$base + [halfheight $w]}]]
+            box 0 0 0 0
+            getcell [device $type $w $l $nf] child 0 0 parent ${cx}um ${cy}um
+            for {set k 0} {$k <= $nf} {incr k} {
+                set net [expr {$k % 2 ? $odd : $even}]
+                set sx [expr {$cx + ($k - $nf / 2.0) * [pitch $l]}]
+                set y [dict get $lane sd,$net]
+                rect metal2 [expr {$sx - 0.1}] [expr {$y - 0.15}] [expr {$sx + 0.1}] $cy
+                dict lappend spans $index,sd,$net $sx
+            }
+            set y [dict get $lane gate,$gate]
+            set gx [expr {$cx + ($nf % 2 ? 0 : [pitch $l] / 2.0)}]
+            set gy [expr {$cy + $w / 2.0 + 0.22}]
+            foreach end {1 -1} {
+                set ey [expr {$cy + $end * ($w / 2.0 + 0.22)}]
+                rect metal1 [expr {$gx - 0.145}] [expr {$ey - 0.105}] [expr {$gx + 0.145}] [expr {$ey + 0.105}]
+            }
+            pad via1 $gx $gy 0.1
+            rect metal2 [expr {$gx - 0.1}] [expr {$gy - 0.15}] [expr {$gx + 0.1}] [expr {$y + 0.15}]
+            dict lappend spans $index,gate,$gate $gx
+            set x [expr {$x + 2 * $half}]
+        }
+        set x [expr {$x + $gap}]
+    }
+
+    # lanes of this row
+    foreach key [dict keys $lane] {
+        set net [lindex [split $key ,] 1]
+        if {![dict exists $spans $index,$key]} { error "lane $key of row $index is empty" }
+        set xs [dict get $spans $index,$key]
+        set y [dict get $lane $key]
+        foreach sx $xs { pad via2 $sx $y }
+        if {[dict exists $risers $net]} {
+            foreach rx [dict get $risers $net] {
+                lappend xs $rx
+                pad via3 $rx $y
+            }
+            dict lappend riserlanes $net $y
+        }
+        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.15}]
+        dict set lastlane $net $y
+        dict lappend channels $net $index
+    }
+    set base [expr {$top + $clearance + ([llength $gatelanes] - 1) * $lanepitch + $clearance}]
+    incr index
+}
+
+# RISERS
+dict for {net indices} $channels {
+    if {[llength $indices] > 1 && ![dict exists $risers $net]} { error "$net needs a riser" }
+}
+foreach {net xs} $risers {
+    if {![dict exists $riserlanes $net]} { error "riser $net has no lane" }
+    set ys [dict get $riserlanes $net]
+    foreach rx $xs {
+        rect metal4 [expr {$rx - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
+            [expr {$rx + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    }
+}
+
+# COMPENSATION CAPACITORS
+# MIM above the rows: the bottom plate reaches its supply riser on metal5, the
+# top plate its gate riser through TopMetal1 and an island of metal5.
+set mim [device_mim 8 8]
+foreach {gate supply low high} {gatenp vss 1 3 gatepp vdd 6 9} {
+    set y [expr {([dict get $rowtop $low] + [dict get $rowbase $high]) / 2.0}]
+    foreach side {-1 1} {
+        set net [expr {$side < 0 ? $gate : "[string range $gate 0 end-1]n"}]
+        set gx [lindex [dict get $risers $net] 0]
+        set sx [lindex [dict get $risers $supply] [expr {$side > 0}]]
+        set cx [expr {$gx + $side * 10.0}]
+        box 0 0 0 0
+        getcell $mim child 0 0 parent [g $cx]um [g $y]um
+        rect metal5 [expr {min($sx, $cx)}] [expr {$y - 0.5}] [expr {max($sx, $cx)}] [expr {$y + 0.5}]
+        pad via4 $sx $y
+        rect metal6 [expr {min($gx, $cx)}] [expr {$y - 0.85}] [expr {max($gx, $cx)}] [expr {$y + 0.85}]
+        rect metal5 [expr {$gx - 1.2}] [expr {$y - 1.2}] [expr {$gx + 1.2}] [expr {$y + 1.2}]
+        rect metal6 [expr {$gx - 1.3}] [expr {$y - 1.3}] [expr {$gx + 1.3}] [expr {$y + 1.3}]
+        pad via5 $gx $y 0.85
+        pad via4 $gx $y
+    }
+}
+
+# PORTS
+set ports {sump sumn outp outn vcm phi1 phi1b pd pdb vdd vss vbp vbn vbnc vbpc vlo vhi cmc
+    foldp foldn loadp loadn sensefoldp sensefoldn senseloadp senseloadn}
+set number 1
+foreach net $ports {
+    if {[dict exists $risers $net]} {
+        set x [lindex [dict get $risers $net] 0]
+        set layer metal4
+    } else {
+        set x [lindex [dict get $spans [lindex [dict keys $spans *,$net] 0]] 0]
+        set layer metal3
+    }
+    set y [dict get $lastlane $net]
+    box [g $x]um [g $y]um [g $x]um [g $y]um
+    label $net c $layer
+    port make $number
+    incr number
+}
+
+save ota
+gds write ota.gds
+quit -noprompt
