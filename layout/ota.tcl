@@ -60,20 +60,17 @@ set loadp {p 10 1 1 loadp vloadp vbp vdd}
 set loadn {p 10 1 1 loadn vloadn vbp vdd}
 
 set rows {}
-# folding sinks, interdigitated
-lappend rows [list 1.0 [list [list $sinkp $sinkn $sinkp $sinkn $sinkp $sinkn]]]
-# NMOS cascodes, reset and power-down switches
-lappend rows {1.0 {
-    {{n 1 0.5 1 outp vcm pd vss}}
-    {{n 10 0.5 2 foldp outp gatenp vss}}
-    {{n 4 0.5 1 outp outn phi1 vss}}
-    {{n 10 0.5 2 foldn outn gatenn vss}}
-    {{n 1 0.5 1 outn vcm pd vss}}}}
-# NMOS half of the boosters of the NMOS cascodes
+# folding sinks interdigitated, NMOS cascodes at the ends
+lappend rows [list 1.0 [list [list {n 10 0.5 2 foldp outp gatenp vss} \
+    $sinkp $sinkn $sinkp $sinkn $sinkp $sinkn {n 10 0.5 2 foldn outn gatenn vss}]]]
+# NMOS half of the boosters of the NMOS cascodes, reset and power-down switches
 lappend rows {1.0 {
     {{n 1 0.13 1 gatenp vss pd vss}}
     {{n 3.25 1 2 vss bnpf1 vbn vss} {n 3.25 1 2 vss bnpf2 vbn vss}}
     {{n 2.5 0.5 1 gatenp bnpf1 vbnc vss} {n 2.5 0.5 1 bnpd bnpf2 vbnc vss}}
+    {{n 1 0.5 1 outp vcm pd vss}}
+    {{n 2 0.5 2 outp outn phi1 vss}}
+    {{n 1 0.5 1 outn vcm pd vss}}
     {{n 2.5 0.5 1 bnnd bnnf2 vbnc vss} {n 2.5 0.5 1 gatenn bnnf1 vbnc vss}}
     {{n 3.25 1 2 vss bnnf2 vbn vss} {n 3.25 1 2 vss bnnf1 vbn vss}}
     {{n 1 0.13 1 gatenn vss pd vss}}}}
@@ -86,12 +83,11 @@ lappend rows {1.0 {
 # input pair, common centroid in two rows with dummies at the ends
 lappend rows [list 3.0 [list [list $dummy $inp $inn $inn $inp $dummy]]]
 lappend rows [list 3.0 [list [list $dummy $inn $inp $inp $inn $dummy]]]
-# tail and its power-down header, split about the axis
-lappend rows {3.0 {
-    {{p 10 0.13 7 vdd vtail pd vdd} {p 10 1 14 tail vtail vbp vdd} {p 10 0.13 7 vtail vdd pd vdd}}}}
-# PMOS loads interdigitated between the PMOS cascodes and the load headers
-lappend rows [list 3.0 [list [list {p 10 0.13 2 vdd vloadp pd vdd} {p 10 0.5 3 outp loadp gatepp vdd} \
-    $loadp $loadn $loadn $loadp {p 10 0.5 3 outn loadn gatepn vdd} {p 10 0.13 2 vdd vloadn pd vdd}]]]
+# tail and its header split about the axis, PMOS loads interdigitated between the PMOS cascodes
+lappend rows [list 3.0 [list [list {p 10 0.13 7 vdd vtail pd vdd} {p 10 1 7 tail vtail vbp vdd} \
+    {p 10 0.13 2 vdd vloadp pd vdd} {p 10 0.5 3 outp loadp gatepp vdd} $loadp $loadn $loadn $loadp \
+    {p 10 0.5 3 outn loadn gatepn vdd} {p 10 0.13 2 vdd vloadn pd vdd} {p 10 1 7 vtail tail vbp vdd} \
+    {p 10 0.13 7 vtail vdd pd vdd}]]]
 # PMOS half of the boosters of the NMOS cascodes
 lappend rows {3.0 {
     {{p 2.5 0.13 4 vdd bnpv pd vdd} {p 2.5 1 2 bnpv bnpt vbp vdd} {p 2.5 1 1 gatenp bnpv bnpd vdd}
@@ -100,13 +96,14 @@ lappend rows {3.0 {
     {{p 2.5 0.5 2 bnnt bnnf2 vlo bnnt} {p 2.5 0.5 2 bnnt bnnf1 sensefoldn bnnt}}
     {{p 2.5 1 1 bnnd bnnv bnnd vdd} {p 2.5 1 1 gatenn bnnv bnnd vdd} {p 2.5 1 2 bnnv bnnt vbp vdd}
      {p 2.5 0.13 4 vdd bnnv pd vdd}}}}
-# PMOS half of the boosters of the PMOS cascodes, output power-down and reset
-lappend rows {3.0 {
+# PMOS half of the boosters of the PMOS cascodes, output power-down and reset.
+# Every well here is vdd, so the groups sit close enough for their wells to merge.
+lappend rows {0.9 {
     {{p 2.5 0.13 4 vdd bppv pd vdd} {p 2.5 1 2 bppv bppf1 vbp vdd} {p 2.5 1 2 bppv bppf2 vbp vdd}
      {p 2.5 0.5 1 gatepp bppf1 vbpc vdd} {p 2.5 0.5 1 bppd bppf2 vbpc vdd}}
     {{p 1 0.13 1 gatepp vdd pdb vdd}}
     {{p 1 0.5 1 outp vcm pdb vdd}}
-    {{p 8 0.5 1 outp outn phi1b vdd}}
+    {{p 2 0.5 4 outp outn phi1b vdd}}
     {{p 1 0.5 1 outn vcm pdb vdd}}
     {{p 1 0.13 1 gatepn vdd pdb vdd}}
     {{p 2.5 0.5 1 bpnd bpnf2 vbpc vdd} {p 2.5 0.5 1 gatepn bpnf1 vbpc vdd} {p 2.5 1 2 bpnv bpnf2 vbp vdd}
@@ -116,14 +113,15 @@ lappend rows {3.0 {
 # Metal3 lanes below each row for strips and rings, above it for gates. Nets
 # on one lane lie on opposite sides of the axis.
 set lanes {
-    {{vss} {foldp} {foldn}}                                   {{cmc}}
-    {{vss} {foldp foldn} {outp} {outn} {vcm}}                 {{gatenp gatenn} {phi1} {pd}}
-    {{vss} {gatenp gatenn} {bnpf1 bnnf1} {bnpf2 bnnf2} {bnpd bnnd}} {{pd} {vbn} {vbnc}}
-    {{vss} {bppf1 bpnf1} {bppf2 bpnf2} {bppt bpnt} {gatepp gatepn} {bppd bpnd}} {{senseloadp senseloadn} {vhi} {vbn} {bppd bpnd}}
+    {{vss} {foldp} {foldn} {outp outn}}                       {{cmc} {gatenp gatenn}}
+    {{vss} {gatenp gatenn} {bnpf1 bnnf1} {bnpf2 bnnf2} {bnpd bnnd} {outp} {outn} {vcm}}
+        {{pd} {vbn} {vbnc} {phi1}}
+    {{vss} {bppf1 bpnf1} {bppf2 bpnf2} {bppt bpnt} {gatepp gatepn} {bppd bpnd}}
+        {{senseloadp senseloadn} {vhi} {vbn} {bppd bpnd}}
     {{tail} {foldp} {foldn}}                                  {{tail} {sump} {sumn}}
     {{tail} {foldp} {foldn}}                                  {{tail} {sump} {sumn}}
-    {{vdd} {vtail} {tail}}                                    {{pd} {vbp}}
-    {{vdd} {vloadp} {vloadn} {loadp} {loadn} {outp} {outn}}   {{pd} {gatepp gatepn} {vbp}}
+    {{vdd} {vtail} {tail} {vloadp} {vloadn} {loadp} {loadn} {outp outn}}
+        {{pd} {vbp} {gatepp gatepn}}
     {{vdd} {bnpv bnnv} {bnpt bnnt} {gatenp gatenn} {bnpd bnnd} {bnpf1 bnnf1} {bnpf2 bnnf2}}
         {{pd} {vbp} {bnpd bnnd} {sensefoldp sensefoldn} {vlo}}
     {{vdd} {bppv bpnv} {bppf1 bpnf1} {bppf2 bpnf2} {gatepp gatepn} {bppd bpnd} {outp} {outn} {vcm}}
@@ -138,8 +136,8 @@ set risers {
     bppf1 -11.0 bpnf1 11.0 bppf2 -12.0 bpnf2 12.0 bppd -13.0 bpnd 13.0
 }
 
-set lanepitch 0.6
-set clearance 0.9
+set lanepitch 0.52
+set clearance 0.6
 
 # PLACEMENT AND STRAPS
 set base 0.0
@@ -249,7 +247,7 @@ foreach {net xs} $risers {
 # MIM above the rows: the bottom plate reaches its supply riser on metal5, the
 # top plate its gate riser through TopMetal1 and an island of metal5.
 set mim [device_mim 8 8]
-foreach {gate supply low high} {gatenp vss 1 3 gatepp vdd 6 9} {
+foreach {gate supply low high} {gatenp vss 0 2 gatepp vdd 5 7} {
     set y [expr {([dict get $rowtop $low] + [dict get $rowbase $high]) / 2.0}]
     foreach side {-1 1} {
         set net [expr {$side < 0 ? $gate : "[string range $gate 0 end-1]n"}]
