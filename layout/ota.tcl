@@ -1,12 +1,13 @@
 # Cells are deleted before they are loaded, because load reads a stale .mag
-# of an earlier run and the generators would draw over it.
-file delete -force ota.mag
+# of an earlier run and the generators would draw over it. The GDS goes too,
+# so that a script error leaves no layout behind.
+file delete -force ota.mag ota.gds
 load ota -force
 
 set grid 0.005
-proc g {value} { return [expr {round($value / $::grid) * $::grid}] }
+proc ongrid {value} { return [expr {round($value / $::grid) * $::grid}] }
 proc rect {layer x1 y1 x2 y2} {
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    box [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
     paint $layer
 }
 proc pad {layer x y {half 0.15}} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
@@ -181,8 +182,8 @@ foreach row $rows {sdlanes gatelanes} $lanes {
         foreach inst $group {
             lassign $inst type w l nf even odd gate bulk
             set half [halfwidth $l $nf]
-            set cx [g [expr {$x + $half}]]
-            set cy [g [expr {$base + [halfheight $w]}]]
+            set cx [ongrid [expr {$x + $half}]]
+            set cy [ongrid [expr {$base + [halfheight $w]}]]
             box 0 0 0 0
             getcell [device $type $w $l $nf] child 0 0 parent ${cx}um ${cy}um
             for {set k 0} {$k <= $nf} {incr k} {
@@ -255,7 +256,7 @@ foreach {gate supply low high} {gatenp vss 0 2 gatepp vdd 5 7} {
         set sx [lindex [dict get $risers $supply] [expr {$side > 0}]]
         set cx [expr {$gx + $side * 10.0}]
         box 0 0 0 0
-        getcell $mim child 0 0 parent [g $cx]um [g $y]um
+        getcell $mim child 0 0 parent [ongrid $cx]um [ongrid $y]um
         rect metal5 [expr {min($sx, $cx)}] [expr {$y - 0.5}] [expr {max($sx, $cx)}] [expr {$y + 0.5}]
         pad via4 $sx $y
         rect metal6 [expr {min($gx, $cx)}] [expr {$y - 0.85}] [expr {max($gx, $cx)}] [expr {$y + 0.85}]
@@ -279,7 +280,7 @@ foreach net $ports {
         set layer metal3
     }
     set y [dict get $lastlane $net]
-    box [g $x]um [g $y]um [g $x]um [g $y]um
+    box [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
     label $net c $layer
     port make $number
     incr number
