@@ -75,20 +75,6 @@ lappend rows {1.0 {
     {{n 2.5 0.5 1 bnnd bnnf2 vbnc vss} {n 2.5 0.5 1 gatenn bnnf1 vbnc vss}}
     {{n 3.25 1 2 vss bnnf2 vbn vss} {n 3.25 1 2 vss bnnf1 vbn vss}}
     {{n 1 0.13 1 gatenn vss pd vss}}}}
-# NMOS half of the boosters of the PMOS cascodes
-lappend rows {1.0 {
-    {{n 2.5 0.5 2 bppf1 bppt senseloadp vss} {n 2.5 0.5 2 bppf2 bppt vhi vss}
-     {n 2.5 1 2 vss bppt vbn vss} {n 2.5 1 1 gatepp vss bppd vss} {n 2.5 1 1 bppd vss bppd vss}}
-    {{n 2.5 1 1 bpnd vss bpnd vss} {n 2.5 1 1 gatepn vss bpnd vss} {n 2.5 1 2 vss bpnt vbn vss}
-     {n 2.5 0.5 2 bpnf2 bpnt vhi vss} {n 2.5 0.5 2 bpnf1 bpnt senseloadn vss}}}}
-# input pair, common centroid in two rows with dummies at the ends
-lappend rows [list 3.0 [list [list $dummy $inp $inn $inn $inp $dummy]]]
-lappend rows [list 3.0 [list [list $dummy $inn $inp $inp $inn $dummy]]]
-# tail and its header split about the axis, PMOS loads interdigitated between the PMOS cascodes
-lappend rows [list 3.0 [list [list {p 10 0.13 7 vdd vtail pd vdd} {p 10 1 7 tail vtail vbp vdd} \
-    {p 10 0.13 2 vdd vloadp pd vdd} {p 10 0.5 3 outp loadp gatepp vdd} $loadp $loadn $loadn $loadp \
-    {p 10 0.5 3 outn loadn gatepn vdd} {p 10 0.13 2 vdd vloadn pd vdd} {p 10 1 7 vtail tail vbp vdd} \
-    {p 10 0.13 7 vtail vdd pd vdd}]]]
 # PMOS half of the boosters of the NMOS cascodes
 lappend rows {3.0 {
     {{p 2.5 0.13 4 vdd bnpv pd vdd} {p 2.5 1 2 bnpv bnpt vbp vdd} {p 2.5 1 1 gatenp bnpv bnpd vdd}
@@ -97,6 +83,14 @@ lappend rows {3.0 {
     {{p 2.5 0.5 2 bnnt bnnf2 vlo bnnt} {p 2.5 0.5 2 bnnt bnnf1 sensefoldn bnnt}}
     {{p 2.5 1 1 bnnd bnnv bnnd vdd} {p 2.5 1 1 gatenn bnnv bnnd vdd} {p 2.5 1 2 bnnv bnnt vbp vdd}
      {p 2.5 0.13 4 vdd bnnv pd vdd}}}}
+# input pair, common centroid in two rows with dummies at the ends
+lappend rows [list 3.0 [list [list $dummy $inp $inn $inn $inp $dummy]]]
+lappend rows [list 3.0 [list [list $dummy $inn $inp $inp $inn $dummy]]]
+# tail and its header split about the axis, PMOS loads interdigitated between the PMOS cascodes
+lappend rows [list 3.0 [list [list {p 10 0.13 7 vdd vtail pd vdd} {p 10 1 7 tail vtail vbp vdd} \
+    {p 10 0.13 2 vdd vloadp pd vdd} {p 10 0.5 3 outp loadp gatepp vdd} $loadp $loadn $loadn $loadp \
+    {p 10 0.5 3 outn loadn gatepn vdd} {p 10 0.13 2 vdd vloadn pd vdd} {p 10 1 7 vtail tail vbp vdd} \
+    {p 10 0.13 7 vtail vdd pd vdd}]]]
 # PMOS half of the boosters of the PMOS cascodes, output power-down and reset.
 # Every well here is vdd, so the groups sit close enough for their wells to merge.
 lappend rows {0.9 {
@@ -109,24 +103,32 @@ lappend rows {0.9 {
     {{p 1 0.13 1 gatepn vdd pdb vdd}}
     {{p 2.5 0.5 1 bpnd bpnf2 vbpc vdd} {p 2.5 0.5 1 gatepn bpnf1 vbpc vdd} {p 2.5 1 2 bpnv bpnf2 vbp vdd}
      {p 2.5 1 2 bpnv bpnf1 vbp vdd} {p 2.5 0.13 4 vdd bpnv pd vdd}}}}
+# NMOS half of the boosters of the PMOS cascodes
+lappend rows {1.0 {
+    {{n 2.5 0.5 2 bppf1 bppt senseloadp vss} {n 2.5 0.5 2 bppf2 bppt vhi vss}
+     {n 2.5 1 2 vss bppt vbn vss} {n 2.5 1 1 gatepp vss bppd vss} {n 2.5 1 1 bppd vss bppd vss}}
+    {{n 2.5 1 1 bpnd vss bpnd vss} {n 2.5 1 1 gatepn vss bpnd vss} {n 2.5 1 2 vss bpnt vbn vss}
+     {n 2.5 0.5 2 bpnf2 bpnt vhi vss} {n 2.5 0.5 2 bpnf1 bpnt senseloadn vss}}}}
 
 # TRACKS
 # Metal3 lanes below each row for strips and rings, above it for gates. Nets
-# on one lane lie on opposite sides of the axis.
+# on one lane lie on opposite sides of the axis. In the booster channels a
+# quiet net lies between any two booster nodes, because coupling between them
+# costs the booster loops several degrees of phase margin.
 set lanes {
     {{vss} {foldp} {foldn} {outp outn}}                       {{cmc} {gatenp gatenn}}
-    {{vss} {gatenp gatenn} {bnpf1 bnnf1} {bnpf2 bnnf2} {bnpd bnnd} {outp} {outn} {vcm}}
-        {{pd} {vbn} {vbnc} {phi1}}
-    {{vss} {bppf1 bpnf1} {bppf2 bpnf2} {bppt bpnt} {gatepp gatepn} {bppd bpnd}}
-        {{senseloadp senseloadn} {vhi} {vbn} {bppd bpnd}}
+    {{bnpf1 bnnf1} {vss} {bnpf2 bnnf2} {vcm} {bnpd bnnd} {outp} {gatenp gatenn} {outn}}
+        {{phi1} {pd} {vbnc} {vbn}}
+    {{bnpf1 bnnf1} {vdd} {bnpf2 bnnf2} {bnpv bnnv} {gatenp gatenn} {bnpt bnnt} {bnpd bnnd}}
+        {{bnpd bnnd} {pd} {sensefoldp sensefoldn} {vbp} {vlo}}
     {{tail} {foldp} {foldn}}                                  {{tail} {sump} {sumn}}
     {{tail} {foldp} {foldn}}                                  {{tail} {sump} {sumn}}
     {{vdd} {vtail} {tail} {vloadp} {vloadn} {loadp} {loadn} {outp outn}}
         {{pd} {vbp} {gatepp gatepn}}
-    {{vdd} {bnpv bnnv} {bnpt bnnt} {gatenp gatenn} {bnpd bnnd} {bnpf1 bnnf1} {bnpf2 bnnf2}}
-        {{pd} {vbp} {bnpd bnnd} {sensefoldp sensefoldn} {vlo}}
-    {{vdd} {bppv bpnv} {bppf1 bpnf1} {bppf2 bpnf2} {gatepp gatepn} {bppd bpnd} {outp} {outn} {vcm}}
-        {{pd} {vbp} {vbpc} {pdb} {phi1b}}
+    {{bppf1 bpnf1} {vdd} {bppf2 bpnf2} {bppv bpnv} {bppd bpnd} {vcm} {gatepp gatepn} {outp} {outn}}
+        {{phi1b} {pdb} {pd} {vbpc} {vbp}}
+    {{bppf1 bpnf1} {vss} {bppf2 bpnf2} {bppt bpnt} {gatepp gatepn} {bppd bpnd}}
+        {{senseloadp senseloadn} {vhi} {vbn} {bppd bpnd}}
 }
 
 # Metal4 risers join a net's lanes in different channels
@@ -248,7 +250,7 @@ foreach {net xs} $risers {
 # MIM above the rows: the bottom plate reaches its supply riser on metal5, the
 # top plate its gate riser through TopMetal1 and an island of metal5.
 set mim [device_mim 8 8]
-foreach {gate supply low high} {gatenp vss 0 2 gatepp vdd 5 7} {
+foreach {gate supply low high} {gatenp vss 0 2 gatepp vdd 5 6} {
     set y [expr {([dict get $rowtop $low] + [dict get $rowbase $high]) / 2.0}]
     foreach side {-1 1} {
         set net [expr {$side < 0 ? $gate : "[string range $gate 0 end-1]n"}]
