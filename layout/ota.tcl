@@ -67,22 +67,24 @@ lappend rows [list 1.0 [list [list {n 10 0.5 2 foldp outp gatenp vss} \
 # NMOS half of the boosters of the NMOS cascodes, reset and power-down switches
 lappend rows {1.0 {
     {{n 1 0.13 1 gatenp vss pd vss}}
-    {{n 3.25 1 2 vss bnpf1 vbn vss} {n 3.25 1 2 vss bnpf2 vbn vss}}
-    {{n 2.5 0.5 1 gatenp bnpf1 vbnc vss} {n 2.5 0.5 1 bnpd bnpf2 vbnc vss}}
+    {{n 2.5 0.5 1 bnpd bnpf2 vbnc vss}}
+    {{n 3.25 1 2 vss bnpf2 vbn vss} {n 3.25 1 2 vss bnpf1 vbn vss}}
+    {{n 2.5 0.5 1 bnpf1 gatenp vbnc vss}}
     {{n 1 0.5 1 outp vcm pd vss}}
     {{n 2 0.5 2 outp outn phi1 vss}}
     {{n 1 0.5 1 outn vcm pd vss}}
-    {{n 2.5 0.5 1 bnnd bnnf2 vbnc vss} {n 2.5 0.5 1 gatenn bnnf1 vbnc vss}}
-    {{n 3.25 1 2 vss bnnf2 vbn vss} {n 3.25 1 2 vss bnnf1 vbn vss}}
+    {{n 2.5 0.5 1 gatenn bnnf1 vbnc vss}}
+    {{n 3.25 1 2 vss bnnf1 vbn vss} {n 3.25 1 2 vss bnnf2 vbn vss}}
+    {{n 2.5 0.5 1 bnnf2 bnnd vbnc vss}}
     {{n 1 0.13 1 gatenn vss pd vss}}}}
 # PMOS half of the boosters of the NMOS cascodes
 lappend rows {3.0 {
-    {{p 2.5 0.13 4 vdd bnpv pd vdd} {p 2.5 1 2 bnpv bnpt vbp vdd} {p 2.5 1 1 gatenp bnpv bnpd vdd}
-     {p 2.5 1 1 bnpd bnpv bnpd vdd}}
-    {{p 2.5 0.5 2 bnpt bnpf1 sensefoldp bnpt} {p 2.5 0.5 2 bnpt bnpf2 vlo bnpt}}
-    {{p 2.5 0.5 2 bnnt bnnf2 vlo bnnt} {p 2.5 0.5 2 bnnt bnnf1 sensefoldn bnnt}}
-    {{p 2.5 1 1 bnnd bnnv bnnd vdd} {p 2.5 1 1 gatenn bnnv bnnd vdd} {p 2.5 1 2 bnnv bnnt vbp vdd}
-     {p 2.5 0.13 4 vdd bnnv pd vdd}}}}
+    {{p 2.5 1 1 bnpd bnpv bnpd vdd} {p 2.5 1 1 gatenp bnpv bnpd vdd}}
+    {{p 2.5 0.5 2 bnpt bnpf2 vlo bnpt} {p 2.5 0.5 2 bnpt bnpf1 sensefoldp bnpt}}
+    {{p 2.5 1 2 bnpv bnpt vbp vdd} {p 2.5 0.13 4 vdd bnpv pd vdd}}
+    {{p 2.5 0.13 4 vdd bnnv pd vdd} {p 2.5 1 2 bnnv bnnt vbp vdd}}
+    {{p 2.5 0.5 2 bnnt bnnf1 sensefoldn bnnt} {p 2.5 0.5 2 bnnt bnnf2 vlo bnnt}}
+    {{p 2.5 1 1 gatenn bnnv bnnd vdd} {p 2.5 1 1 bnnd bnnv bnnd vdd}}}}
 # input pair, common centroid in two rows with dummies at the ends
 lappend rows [list 3.0 [list [list $dummy $inp $inn $inn $inp $dummy]]]
 lappend rows [list 3.0 [list [list $dummy $inn $inp $inp $inn $dummy]]]
@@ -135,7 +137,7 @@ set lanes {
 set risers {
     vss {-24.0 24.0} vdd {-23.0 23.0} tail 0.0 pd -1.0 vbp 1.0 vbn -2.0 vcm 2.0
     foldp -3.0 foldn 3.0 outp -4.0 outn 4.0 gatenp -5.0 gatenn 5.0 gatepp -6.0 gatepn 6.0
-    sump -7.0 sumn 7.0 bnpf1 -8.0 bnnf1 8.0 bnpf2 -9.0 bnnf2 9.0 bnpd -10.0 bnnd 10.0
+    sump -7.0 sumn 7.0 bnpf1 -10.0 bnnf1 10.0 bnpf2 -15.0 bnnf2 15.0 bnpd -21.0 bnnd 21.0
     bppf1 -11.0 bpnf1 11.0 bppf2 -12.0 bpnf2 12.0 bppd -13.0 bpnd 13.0
 }
 
