@@ -13,7 +13,8 @@ proc rect {layer x1 y1 x2 y2} {
 proc pad {layer x y {half 0.15}} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
 
 # DEVICE CELLS
-# Every device is drawn once at its cell's origin by the kit's generator.
+# The kit's generators draw at the origin whatever the box, so every device is
+# drawn once in a cell of its own and placed with getcell.
 # Finger pitch is l + 0.38 um, the guard ring centre sits 0.51 um outside the
 # outer strips and w/2 + 0.59 um above and below the origin. Gate contacts at
 # both ends keep pSD clear of the gate ends, so the gates are left on Metal1
