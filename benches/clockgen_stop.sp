@@ -5,10 +5,23 @@ Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 
 * CLOCK AND RUN
-* run drops 0.5 to 9.5 ns after a clk falling edge, one step per cycle, across the start of phi2.
+* Up to 2.1 us run drops 0.5 to 9.5 ns after a clk falling edge, one step per
+* cycle, across the start of phi2, and clk then stays low for the window. From
+* 2.2 us run drops 0.5 to 9.5 ns after a clk rising edge, one step every other
+* cycle, across the start of phi1, and clk then stays high for the window. run
+* always returns just after a rising clk edge, as the sequencer releases it.
 Vclk clksrc 0 PULSE(0 {vdd} 10n 0.2n 0.2n 99.8n 200n)
 Xclkbuf clk clksrc vbench 0 sg13g2_buf_2
-Vrun runsrc 0 PWL(0 0 11n 0 11.2n {vdd} 110.5n {vdd} 110.7n 0 211n 0 211.2n {vdd} 311.5n {vdd} 311.7n 0 411n 0 411.2n {vdd} 512.5n {vdd} 512.7n 0 611n 0 611.2n {vdd} 713.5n {vdd} 713.7n 0 811n 0 811.2n {vdd} 914.5n {vdd} 914.7n 0 1011n 0 1011.2n {vdd} 1115.5n {vdd} 1115.7n 0 1211n 0 1211.2n {vdd} 1316.5n {vdd} 1316.7n 0 1411n 0 1411.2n {vdd} 1517.5n {vdd} 1517.7n 0 1611n 0 1611.2n {vdd} 1718.5n {vdd} 1718.7n 0 1811n 0 1811.2n {vdd} 1919.5n {vdd} 1919.7n 0 2011n 0 2011.2n {vdd})
+Vrun runsrc 0 PWL(0n 0 11n 0 11.2n {vdd} 110.5n {vdd} 110.7n 0 211n 0 211.2n {vdd} 311.5n {vdd} 311.7n 0
++ 411n 0 411.2n {vdd} 512.5n {vdd} 512.7n 0 611n 0 611.2n {vdd} 713.5n {vdd} 713.7n 0 811n 0 811.2n {vdd}
++ 914.5n {vdd} 914.7n 0 1011n 0 1011.2n {vdd} 1115.5n {vdd} 1115.7n 0 1211n 0 1211.2n {vdd} 1316.5n {vdd}
++ 1316.7n 0 1411n 0 1411.2n {vdd} 1517.5n {vdd} 1517.7n 0 1611n 0 1611.2n {vdd} 1718.5n {vdd} 1718.7n 0
++ 1811n 0 1811.2n {vdd} 1919.5n {vdd} 1919.7n 0 2011n 0 2011.2n {vdd} 2210.5n {vdd} 2210.7n 0 2411n 0
++ 2411.2n {vdd} 2611.5n {vdd} 2611.7n 0 2811n 0 2811.2n {vdd} 3012.5n {vdd} 3012.7n 0 3211n 0
++ 3211.2n {vdd} 3413.5n {vdd} 3413.7n 0 3611n 0 3611.2n {vdd} 3814.5n {vdd} 3814.7n 0 4011n 0
++ 4011.2n {vdd} 4215.5n {vdd} 4215.7n 0 4411n 0 4411.2n {vdd} 4616.5n {vdd} 4616.7n 0 4811n 0
++ 4811.2n {vdd} 5017.5n {vdd} 5017.7n 0 5211n 0 5211.2n {vdd} 5418.5n {vdd} 5418.7n 0 5611n 0
++ 5611.2n {vdd} 5819.5n {vdd} 5819.7n 0)
 Xrunbuf run runsrc vbench 0 sg13g2_buf_2
 
 * CLOCK GENERATOR AND LOADS
@@ -32,37 +45,76 @@ Cph2ao ph2ao 0 100f
 .control
 set num_threads=1
 save v(vdd) v(run) v(phi1) v(phi1a) v(phi2) v(phi2a) v(clkc) v(dl) v(ph2o) v(ph2ao)
-tran 0.2n 2110n
+tran 0.2n 5910n
 let supply = vecmax(v(vdd))
 
 * RUNT PULSES
-* After run has fallen a phase may finish falling but must not rise again before run returns.
-let runt = 0
-let width = 0
+* After run has fallen a phase may finish falling but must not rise again before
+* run returns. Each window starts 0.7 ns after run falls. phi1a is left out
+* because it is parked high.
+let runt_low = 0
 foreach start 111.2n 312.2n 513.2n 714.2n 915.2n 1116.2n 1317.2n 1518.2n 1719.2n 1920.2n
   let inside = (time ge $start) * (time le $start + 85n)
-  foreach node phi1 phi1a phi2 phi2a clkc dl ph2o ph2ao
+  foreach node phi1 phi2 phi2a clkc dl ph2o ph2ao
     let before = vecmax(v({$node}) * (time ge $start - 0.7n) * (time le $start))
     let rise = vecmax(v({$node}) * inside) - before
-    if rise > runt
-      echo "rises after run low: $start {$node} $&rise"
-      let runt = rise
+    if rise > runt_low
+      echo "rises after run low, clk low: $start {$node} $&rise"
+      let runt_low = rise
     end
   end
 end
-echo "runt_rise_v = $&runt"
+echo "clk_low_runt_v = $&runt_low"
+let runt_high = 0
+foreach start 2211.2n 2612.2n 3013.2n 3414.2n 3815.2n 4216.2n 4617.2n 5018.2n 5419.2n 5820.2n
+  let inside = (time ge $start) * (time le $start + 85n)
+  foreach node phi1 phi2 phi2a clkc dl ph2o ph2ao
+    let before = vecmax(v({$node}) * (time ge $start - 0.7n) * (time le $start))
+    let rise = vecmax(v({$node}) * inside) - before
+    if rise > runt_high
+      echo "rises after run low, clk high: $start {$node} $&rise"
+      let runt_high = rise
+    end
+  end
+end
+echo "clk_high_runt_v = $&runt_high"
 
-* LOW WITHIN A FEW NS
-let late = 0
+* PARKED WITHIN 3 NS
+* Worst distance of a phase from its parked level, vdd for phi1a and ground for
+* the others.
+let late_low = 0
 foreach start 113.5n 314.5n 515.5n 716.5n 917.5n 1118.5n 1319.5n 1520.5n 1721.5n 1922.5n
-  foreach node phi1 phi1a phi2 phi2a clkc dl ph2o ph2ao
+  foreach node phi1 phi2 phi2a clkc dl ph2o ph2ao
     let level = vecmax(v({$node}) * (time ge $start) * (time le $start + 85n))
-    if level > late
-      echo "still high: $start {$node} $&level"
-      let late = level
+    if level > late_low
+      echo "still high, clk low: $start {$node} $&level"
+      let late_low = level
     end
   end
+  let inside = (time ge $start) * (time le $start + 85n)
+  let level = supply - vecmin(v(phi1a) * inside + supply * (1 - inside))
+  if level > late_low
+    echo "phi1a not parked high, clk low: $start $&level"
+    let late_low = level
+  end
 end
-echo "high_3ns_after_run_v = $&late"
+echo "clk_low_parked_v = $&late_low"
+let late_high = 0
+foreach start 2213.5n 2614.5n 3015.5n 3416.5n 3817.5n 4218.5n 4619.5n 5020.5n 5421.5n 5822.5n
+  foreach node phi1 phi2 phi2a clkc dl ph2o ph2ao
+    let level = vecmax(v({$node}) * (time ge $start) * (time le $start + 85n))
+    if level > late_high
+      echo "still high, clk high: $start {$node} $&level"
+      let late_high = level
+    end
+  end
+  let inside = (time ge $start) * (time le $start + 85n)
+  let level = supply - vecmin(v(phi1a) * inside + supply * (1 - inside))
+  if level > late_high
+    echo "phi1a not parked high, clk high: $start $&level"
+    let late_high = level
+  end
+end
+echo "clk_high_parked_v = $&late_high"
 .endc
 .end
