@@ -79,42 +79,49 @@ foreach start 2211.2n 2612.2n 3013.2n 3414.2n 3815.2n 4216.2n 4617.2n 5018.2n 54
 end
 echo "clk_high_runt_v = $&runt_high"
 
-* PARKED WITHIN 3 NS
-* Worst distance of a phase from its parked level, vdd for phi1a and ground for
-* the others.
-let late_low = 0
-foreach start 113.5n 314.5n 515.5n 716.5n 917.5n 1118.5n 1319.5n 1520.5n 1721.5n 1922.5n
+* TIME TO PARK
+* The last instant at which a phase is more than 0.1 V from its parked level,
+* vdd for phi1a and ground for the others, within 85 ns of run falling.
+let falls = vector(10) * 201n + 110.5n
+let park = 0
+foreach index 0 1 2 3 4 5 6 7 8 9
+  let fall = falls[$index]
+  let inside = (time ge fall) * (time le fall + 85n)
   foreach node phi1 phi2 phi2a clkc dl ph2o ph2ao
-    let level = vecmax(v({$node}) * (time ge $start) * (time le $start + 85n))
-    if level > late_low
-      echo "still high, clk low: $start {$node} $&level"
-      let late_low = level
+    let last = vecmax(time * inside * (abs(v({$node})) gt 0.1)) - fall
+    if last > park
+      echo "off its parked level, clk low: {$node} until $&last s after run falls at $&fall s"
+      let park = last
     end
   end
-  let inside = (time ge $start) * (time le $start + 85n)
-  let level = supply - vecmin(v(phi1a) * inside + supply * (1 - inside))
-  if level > late_low
-    echo "phi1a not parked high, clk low: $start $&level"
-    let late_low = level
+  let last = vecmax(time * inside * (abs(v(phi1a) - supply) gt 0.1)) - fall
+  if last > park
+    echo "off its parked level, clk low: phi1a until $&last s after run falls at $&fall s"
+    let park = last
   end
 end
-echo "clk_low_parked_v = $&late_low"
-let late_high = 0
-foreach start 2213.5n 2614.5n 3015.5n 3416.5n 3817.5n 4218.5n 4619.5n 5020.5n 5421.5n 5822.5n
+let park_ns = park / 1n
+echo "clk_low_park_ns = $&park_ns"
+
+let falls = vector(10) * 401n + 2210.5n
+let park = 0
+foreach index 0 1 2 3 4 5 6 7 8 9
+  let fall = falls[$index]
+  let inside = (time ge fall) * (time le fall + 85n)
   foreach node phi1 phi2 phi2a clkc dl ph2o ph2ao
-    let level = vecmax(v({$node}) * (time ge $start) * (time le $start + 85n))
-    if level > late_high
-      echo "still high, clk high: $start {$node} $&level"
-      let late_high = level
+    let last = vecmax(time * inside * (abs(v({$node})) gt 0.1)) - fall
+    if last > park
+      echo "off its parked level, clk high: {$node} until $&last s after run falls at $&fall s"
+      let park = last
     end
   end
-  let inside = (time ge $start) * (time le $start + 85n)
-  let level = supply - vecmin(v(phi1a) * inside + supply * (1 - inside))
-  if level > late_high
-    echo "phi1a not parked high, clk high: $start $&level"
-    let late_high = level
+  let last = vecmax(time * inside * (abs(v(phi1a) - supply) gt 0.1)) - fall
+  if last > park
+    echo "off its parked level, clk high: phi1a until $&last s after run falls at $&fall s"
+    let park = last
   end
 end
-echo "clk_high_parked_v = $&late_high"
+let park_ns = park / 1n
+echo "clk_high_park_ns = $&park_ns"
 .endc
 .end
