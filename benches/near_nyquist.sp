@@ -43,7 +43,7 @@ Xdut vinp vinn vrefp vrefm vcm ibias clk enable ready resp resn d0 d1 d2 d3 d4 d
 Xnext resp resn ph2o ph2ao vbench bench_next_stage
 Xcode_loads d0 d1 d2 d3 d4 d5 ready vbench bench_code_loads
 
-.option method=gear reltol=1e-3 rshunt=1e10
+.option method=gear reltol=1e-4 rshunt=1e10
 .control
 set num_threads=1
 save v(vinp) v(vinn) v(xdut.phi1a) v(ph2ao) v(resp) v(resn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)

@@ -32,7 +32,17 @@ def test_negative_error_reads_as_its_size():
 
 
 def test_ready_during_ramp_counts():
-    assert measure("ramp_ready_in_ramp.txt")["false_ready"] == 1
+    result = measure("ramp_ready_in_ramp.txt")
+    assert result["false_ready"] == 1
+    assert [high[0] for high in result["ramp_highs"]] == ["v(ready)"]
+    assert result["ramp_highs"][0][1] == pytest.approx(95.99e-9, abs=1e-12)
+
+
+def test_phase_pulse_during_ramp_is_reported_and_not_counted():
+    result = measure("ramp_ph2o_in_ramp.txt")
+    assert result["unknown_outputs"] == 0
+    assert [high[:3] for high in result["ramp_highs"]] == [("v(ph2o)", pytest.approx(100e-9), pytest.approx(110e-9))]
+    assert measure("ramp_good.txt")["ramp_highs"] == []
 
 
 @pytest.mark.parametrize("name, output", [("ramp_unknown_code_bit.txt", "v(d3)"), ("ramp_unknown_ph2o.txt", "v(ph2o)")])

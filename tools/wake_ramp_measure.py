@@ -10,6 +10,8 @@ COLUMNS = (*wake.COLUMNS, "v(ph2o)", "v(vdd)")
 SETTLED = 0.999
 SETTLE_S = 20e-9
 LOW, HIGH = 0.2, 0.8
+RAMP_FLOOR = 0.4
+PULSED = ("v(ready)", "v(ph2o)", "v(ph2ao)")
 
 
 def ramp_end(time, supply, vdd):
@@ -38,14 +40,27 @@ def measure(data, vdd):
         if any(LOW * vdd < v < HIGH * vdd for v in levels):
             unknown.append(name)
 
+    # OUTPUTS HIGH DURING THE RAMP
+    # Reported only: once the supply passes 40% of its final level, an output above
+    # half of the supply at that instant reads as high to logic on the same supply.
+    ramp_highs = []
+    for name in PULSED:
+        high = [k for k, t in enumerate(time) if t < settled and data["v(vdd)"][k] >= RAMP_FLOOR * vdd
+                and data[name][k] > data["v(vdd)"][k] / 2]
+        if high:
+            ramp_highs.append((name, time[high[0]], time[high[-1]], data["v(vdd)"][high[0]], data["v(vdd)"][high[-1]]))
+
     result = wake.measure(data, vdd)
-    result.update(settled_us=settled * 1e6, unknown=unknown, unknown_outputs=len(unknown))
+    result.update(settled_us=settled * 1e6, unknown=unknown, unknown_outputs=len(unknown), ramp_highs=ramp_highs)
     return result
 
 
 def report(result, out):
     wake_up = result["wakes"][0]
     out.write(f"supply settled at {result['settled_us']:.3f} us\n")
+    for name, start, end, low, high in result["ramp_highs"]:
+        out.write(f"high during the ramp: {name} from {start * 1e9:.1f} to {end * 1e9:.1f} ns, "
+                  f"vdd {low:.3f} to {high:.3f} V\n")
     for name in result["unknown"]:
         out.write(f"unknown level while disabled: {name}\n")
     if wake_up["error_mv"] is None:
