@@ -51,8 +51,9 @@ such items stand in ``signoff/pending``.
      - Serious
      - enable low clears every sequencer flop asynchronously and drives pd directly. The phases are released
        by the second synchroniser flop, which changes only after a rising clk edge.
-     - ``wake`` bench (clk stopped high and low, wake cut short before ready). Pending: the Icarus reset
-       test with clk stopped, the supply ramp with enable low, and the logic fault.
+     - ``wake`` bench (clk stopped high and low, wake cut short before ready) and ``wake_ramp`` bench
+       (supply ramped from 0 with enable low: no ready, no output at an unknown level, first residue and
+       code right). Pending: the Icarus reset test with clk stopped, and the logic fault.
    * - R7
      - The CMFB charge does not survive power-down, so the first residue after wake-up is off.
      - Serious
@@ -62,8 +63,9 @@ such items stand in ``signoff/pending``.
    * - R8
      - A coarse Monte Carlo ramp cannot find the worst residue at a comparator's trip point.
      - Serious
-     - Trip search in the ``mismatch`` bench, three halvings of an 80 mV bracket for each comparator in
-       the same sample, then conversions 5 mV inside full scale.
+     - Bracket search in the ``mismatch`` bench: each comparator converted 40 mV either side of its
+       threshold in the same sample, one more conversion 80 mV out for a trip outside its bracket, then
+       5 mV inside full scale. The residue at each trip is bounded from its bracket, never below it.
      - ``mismatch`` bench, row mismatch_residue.
    * - R9
      - The CPU budget had no run count.
@@ -95,8 +97,8 @@ such items stand in ``signoff/pending``.
      - A metastable comparator floated a DAC plate through hold.
      - Minor
      - Forced default 10 ns into hold (dl), and reference switches that never close together.
-     - ``comparator`` bench (late decision lands on the default; missed at ss_cold and listed) and the last
-       ``stage`` conversion, exactly on the +50 mV threshold.
+     - ``comparator`` bench (a latch clocked after dl lands on the default, row comparator_default at every
+       corner) and the last ``stage`` conversion, exactly on the +50 mV threshold.
    * - R15
      - Two supplies crossed levels at the power-down devices.
      - Minor
@@ -111,7 +113,8 @@ such items stand in ``signoff/pending``.
      - 1 fF from a summing node to the opposite output is 0.8 mV of residue.
      - Minor
      - A 0.2 mV share and shielded top-plate routes.
-     - Pending: the core layout and its extracted rows.
+     - The drawn capacitor array (TopMetal1 straps over a grounded Metal5 mesh), row cap_ratio of
+       ``signoff/cap_array.toml`` on the extracted array, and every stage-level row on the extracted core.
    * - R18
      - An NMOS input pair at 0.55 V is subthreshold at ss_cold.
      - Minor
@@ -143,16 +146,17 @@ such items stand in ``signoff/pending``.
      - Serious
      - Decision and default are resolved once, in one latch per comparator that cannot change again during
        that hold; both DAC plates and d are driven from it.
-     - ``comparator`` bench (late decision, missed at ss_cold and listed) and the on-threshold ``stage``
-       conversion, whose residue is judged against the code the stage gave.
+     - ``comparator`` bench (late decision, row comparator_default at every corner) and the on-threshold
+       ``stage`` conversion, whose residue is judged against the code the stage gave.
    * - S2
      - A fast input reaches the comparators and the MDAC through different time constants and edges.
      - Serious
      - Both paths sample at the falling edge of phi1a, and the comparator input switches sit on the
        sample_switch gate of their side with small time constants.
-     - ``switch_track`` bench, run while designing and not by CI, as no row reads it: the two paths track
-       a 2.5 MHz full-scale sine within 0.13 mV of each other at ss_cold, about 0.04 ns. Pending:
-       near-Nyquist conversions on transistors, and the skew term in the model.
+     - ``switch_track`` bench and row sampling_skew: with each path's own top-plate device in place, the
+       comparator input lags the MDAC array by at most 1 ns at every corner. ``near_nyquist`` bench: a
+       full-scale 2.27 MHz sine converted on transistors, row near_nyquist_residue. Pending: the skew term
+       in the model.
    * - S3
      - The back end had no pin to time its residue sample by.
      - Serious
@@ -164,3 +168,41 @@ such items stand in ``signoff/pending``.
      - Serious
      - The CM and booster loops are also run in track, outputs shorted and flip capacitors off.
      - ``loop`` bench reports the worse of hold and track.
+   * - V1
+     - The whole-stage transient stopped with "timestep too small" a few ns into some holds, at every
+       corner and with input levels other than the stage bench's, so no corner row was known to hold.
+     - Serious
+     - The stop comes where a steep internal edge (phi2 rising, clkc, dl) falls inside one long step after
+       a quiet stretch. Every stage-level deck places breakpoints every 0.25 ns from 2.5 to 21.5 ns after
+       each falling clk edge and uses KLU.
+     - ``solver-sweep`` target (held input at three corners, 41 levels each, results in the design notes)
+       and every corner and Monte Carlo sample of the stage, wake, near_nyquist, wake_ramp and mismatch
+       benches finishing in CI.
+   * - V2
+     - At ss_cold a decision still open at the deadline did not land on the default, so a plate could sit
+       on neither reference through hold.
+     - Serious
+     - The default is logic in the output latch: dl sets qb beside setqb, and the lock-out keeps a later
+       latch decision from reaching q. No current fights the regenerating latch.
+     - ``comparator`` bench, row comparator_default at every corner.
+   * - V3
+     - The leaves were grids of devices written from device lists, so each leaf had two sources and no
+       circuit could be read from it.
+     - Minor
+     - The xschem schematics are the only sources. ota and cap_array are redrawn by signal flow; the other
+       leaves keep their placement for now.
+     - Reading the schematics. Pending: the other eight leaves redrawn by signal flow.
+   * - V4
+     - Benches that no row read (``switch_track``, ``clockgen_stop``) never ran in CI, so the S2 evidence
+       never ran.
+     - Minor
+     - Rows sampling_skew, clock_stop_low_runt, clock_stop_high_runt, clock_stop_low_parked and
+       clock_stop_high_parked.
+     - Those rows at every corner.
+   * - V5
+     - CI met its time only because most corner runs stopped early.
+     - Serious
+     - Stage, wake and Monte Carlo budgets in cycles (25, 19.3 and 15 or 16 a sample), the Monte Carlo
+       search bounded from one conversion either side of each threshold.
+     - The CPU and wall time of the CI run, recorded in the README.
+
