@@ -71,10 +71,10 @@ solver-sweep: all
 	  --at level=$(SWEEP_LEVELS),$(SWEEP_FINE) -j $(SWEEP_JOBS) --out build/sweeps/solver \
 	  > build/sweeps/solver.log 2>&1
 	@for run in build/sweeps/solver/spec/stage_hold/*/; do \
-	  name=$$(basename $$run); cpu=$$(sed -n 's/^Total CPU time.*: *//p' $$run/run.log | tail -1); \
+	  name=$$(basename $$run); cpu=$$(sed -n 's/^Total analysis time (seconds) = *//p' $$run/run.log | tail -1); \
 	  if grep -q 'Timestep too small' $$run/run.log; then \
 	    echo "$$name stopped $$(grep -o 'time = [0-9.e+-]*' $$run/run.log | head -1)"; \
-	  elif grep -q '^residue_mv' $$run/run.log; then echo "$$name finished $$cpu"; \
+	  elif grep -q '^residue_mv' $$run/run.log; then echo "$$name finished $$cpu s $$(grep '^code\|^residue_mv' $$run/run.log | tr '\n' ' ')"; \
 	  else echo "$$name failed"; fi; \
 	done | tee build/sweeps/solver.txt
 	@echo "$$(grep -c finished build/sweeps/solver.txt) finished, $$(grep -vc finished build/sweeps/solver.txt) stopped or failed"

@@ -59,5 +59,6 @@ end
 let residue_mv = residue * 1000
 echo "residue_mv = $&residue_mv"
 echo "code = $&code"
+rusage all
 .endc
 .end
