@@ -64,10 +64,11 @@ stage: all
 SWEEP_LEVELS := -0.395,-0.370,-0.330,-0.290,-0.210,-0.175,-0.120,-0.090,-0.030,0.000,0.020,0.070,0.090,0.110,0.120,0.200,0.230,0.290,0.330,0.370
 SWEEP_FINE := $(shell seq -f '%.4f' 0.130 0.0005 0.1400 | paste -sd, -)
 SWEEP_JOBS ?= 5
+SWEEP_CORNERS ?= tt,ss_cold,ff_hot
 
 solver-sweep: all
 	@mkdir -p build/sweeps
-	-signoff sim sweeps/metmdac_sweeps.toml stage_hold --corner tt,ss_cold,ff_hot \
+	-signoff sim sweeps/metmdac_sweeps.toml stage_hold --corner $(SWEEP_CORNERS) \
 	  --at level=$(SWEEP_LEVELS),$(SWEEP_FINE) -j $(SWEEP_JOBS) --out build/sweeps/solver \
 	  > build/sweeps/solver.log 2>&1
 	@for run in build/sweeps/solver/spec/stage_hold/*/; do \

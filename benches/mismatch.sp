@@ -19,10 +19,11 @@ Rbias ibias 0 1meg
 Cbias ibias 0 2p
 
 * INPUT
-* Set in the middle of each hold by the search below.
-Vinp_source vinp_source 0 dc 0.425
+* The first conversion sits 40 mV below the lowest threshold; the search below
+* sets each later level in the middle of the previous hold.
+Vinp_source vinp_source 0 dc 0.405
 Rinp vinp_source vinp 50
-Vinn_source vinn_source 0 dc 0.675
+Vinn_source vinn_source 0 dc 0.695
 Rinn vinn_source vinn 50
 
 * CLOCK AND ENABLE

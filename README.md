@@ -52,9 +52,12 @@ took 35 s of one thread in that run (888 s for the bench of 25 cycles and 5 ns, 
 ## Use
 
 ```
-make          # leaf netlists from xschem and the synthesised sequencer
-make stage    # the stage bench at tt, printing misses, residue error and power
-make test     # unit tests, then signoff run on every configuration in signoff/, then the open items
+make               # leaf netlists from xschem, the core layouts and the synthesised sequencer
+make stage         # the stage bench at tt, printing misses, residue error and power
+make test          # unit tests, then signoff run on every configuration in signoff/, then the open items
+make solver-sweep  # held-input stage runs over 41 levels at every corner, outside CI
+make crossings     # each block's shortest bench at the crossings of the ranges, outside CI
+make plots         # layout plots in doc/ from the built GDS
 ```
 
 `make test` needs the sign-off command `signoff`, which the project uses for every check of its benches and
@@ -91,13 +94,25 @@ stand in `signoff/pending` the verdict is SIGNOFF OPEN. `.ci/run` installs what 
 ## Design
 
 - Leaves are xschem schematics in `xschem/NAME.sch`, one subcircuit each with the reason for each size as
-  text beside the device, and xschem netlists them for every simulation. The drawn core blocks have a Magic Tcl
-  script each in `layout/`, which the build runs into `build/layout/`.
+  text beside the device, and xschem netlists them for every simulation. Leaves that are not drawn yet carry
+  estimated wire loads (`Ccw*`) on every net, and so do the routes between blocks in the SPICE levels.
+- The core is drawn: `layout/ota.tcl` and `layout/cap_array.tcl` are short Magic Tcl scripts that place the
+  kit's device generators and paint their routes, and the build writes `build/layout/ota.gds` and
+  `build/layout/cap_array.gds`. The capacitor array is a 6 x 6 common-centroid grid with a ring of 20
+  dummies, the feedback units at the centre and TopMetal1 top-plate straps over a grounded Metal5 mesh. The
+  OTA's input pair is common centroid in two rows with dummies at the row ends, the sinks and loads are
+  interdigitated and the boosters are mirrored about the axis. Each drawn block has its own configuration of
+  kind analog (`signoff/ota.toml`, `signoff/cap_array.toml`) with DRC, LVS and one row on the block alone,
+  and every bench of `signoff/metmdac.toml` simulates both blocks extracted (capacitance only).
+  `tools/layout_png.py` draws `doc/ota.png` and `doc/cap_array.png`.
 - `spice/mdac.sp`, `spice/flash.sp` and `spice/metmdac.sp` are hand-written SPICE above the leaves.
 - `rtl/sequencer.sv` is synthesised by Yosys to sg13g2 standard cells, and `tools/verilog2spice.py` writes the
   gate netlist as SPICE in the kit's pin order, because Yosys's own SPICE writer guesses it.
-- Benches are plain ngspice decks in `benches/`. The stage, wake and mismatch benches leave a record that
-  `tools/stage_measure.py`, `tools/wake_measure.py` and `tools/mismatch_measure.py` judge. These have their
-  own tests under `tests/`.
+- Benches are plain ngspice decks in `benches/`. The stage, wake, wake_ramp, near_nyquist and mismatch
+  benches leave a record that the matching script in `tools/` judges, and each script has its own tests
+  under `tests/`. Every stage-level deck places breakpoints around the clock edges (`bench_step_marks` in
+  `benches/harness.sp`), because a long solver step across one of those edges stops the run.
+- `sweeps/metmdac_sweeps.toml` holds the benches and corners that run outside CI (the solver sweep and the
+  crossings), so that `signoff run` on `signoff/` never sees them.
 - `doc/design_review.rst` lists the findings of the plan's reviews and the run that covers each.
   `doc/design_notes.md` keeps the design failures met on the way.

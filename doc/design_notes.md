@@ -86,10 +86,17 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   devices. Measured on a held-input run at tt (1.2 us): 1 ns ceiling 2205 points and 164 s, 0.4 ns ceiling
   3851 points and 199 s, 0.25 ns ceiling 5565 points and 246 s, 0.2 ns ceiling 6656 points and 299 s,
   backward Euler 407 s, breakpoints every 0.25 ns from 2.5 to 21.5 ns after each falling clk edge 4030 points
-  and 194 s. Every stage-level deck now places those breakpoints (``bench_step_marks`` in the bench harness),
-  so each of these edges is crossed in steps of 0.25 ns or less, for about 18% more CPU, and uses KLU, which
-  took 5% less. The ``solver-sweep`` target runs ``stage_hold`` at three corners over 20 levels across the
-  range and +130 to +140 mV in 0.5 mV steps; its result is below.
+  and 194 s. Every stage-level deck now places breakpoints every 0.25 ns from 2.5 to 21.5 ns after each
+  falling clk edge and from 0.5 to 8.5 ns after each rising edge (``bench_step_marks`` in the bench
+  harness), so each of these edges is crossed in short steps, and uses KLU, which took 5% less. The first
+  version covered the falling edges only, and a whole-stage run at ss_cold then stopped at 3.407 us, 5.9 ns
+  after a rising clk edge, where hold ends and track starts. The ``solver-sweep`` target runs ``stage_hold``
+  over 20 levels across the range and +130 to +140 mV in 0.5 mV steps at each corner. With the breakpoints
+  after both clk edges it was run only at ss_cold, and stopped by hand after 8 levels (-0.395 to -0.09 V) to
+  leave the machine to a whole CI run: all 8 finished, each with its code right and its residue within
+  0.4 mV of 4 vin - k vref, in 275 to 315 s of one thread on a loaded machine. The other 33 levels at
+  ss_cold and the whole sweep at tt and ff_hot are not run yet, so the remedy rests on that and on every
+  corner and Monte Carlo sample of the CI run finishing.
 - **Stage runs cost 50 s per cycle** with gear at reltol 1e-4 and a 0.2 ns step ceiling. A 1 ns ceiling and
   reltol 1e-3 move residues by under 0.05 mV on the same conversions and halve the cost; trapezoidal
   integration was faster still but stopped more often, so gear is kept.
@@ -112,6 +119,10 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   at 360 mV. The search now converts each comparator once on either side, then plus and minus 0.395 V, and
   adds one conversion 80 mV out only for a comparator whose trip lies outside its bracket: 14 or 15
   conversions in 15 or 16 cycles. The bound can only lie above the true peak.
+- **The first Monte Carlo conversion sat on its threshold.** The deck's initial input was still the old
+  search's first level, -250 mV, so comparator 0 was converted on its threshold and once 40 mV above it.
+  Sample 19 tripped there on the high side, the outward probe closed an 80 mV bracket, and the bound read
+  521 mV. The first level is now 40 mV below the threshold, as the search intends.
 - **The wake bench took 25 stage cycles.** The cases now follow each other with shorter gaps (wake with clk
   running, power-down and wake with clk stopped high, power-down before ready and wake with clk stopped
   low), in 19.3 cycles.
