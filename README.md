@@ -22,32 +22,49 @@ around a gain-boosted folded-cascode OTA. It runs from one 1.08 to 1.32 V supply
 
 ## Results
 
-All figures below come from the schematic (leaves with estimated wire loads, no extracted layout) and from
-one run of `make test` (`signoff run signoff/metmdac.toml`) on 2026-12-20, the run that the open items in
-`signoff/pending` were written from. The verdict of that run, with the list below, is SIGNOFF OPEN.
+The figures below come from one run of `make test` on a clean clone, on 2026-12-21 (the run that the open
+items in `signoff/pending` were written from), except the Monte Carlo row, which is from the CI run of the
+same commit named below it. The OTA and the capacitor array are simulated from their extracted layouts
+(capacitance only) in every bench; every other leaf is its schematic with estimated wire loads. The verdict
+of `signoff/metmdac.toml` is SIGNOFF OPEN, and `signoff/ota.toml` and `signoff/cap_array.toml` end SIGNOFF
+PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Conversions with a wrong bit or a residue error over 1.6 mV (24 conversions) | 0 | 0 | run stops at 3.1 us, 0 in 14 | run stops at 1.7 us, 0 in 7 |
-| Residue error at end of hold | 1.6 mV | 0.18 mV | not finished | not finished |
-| Active power at 5 MS/s | 1.2 mW | 0.331 mW | | |
-| Differential loop phase margin, hold | 60 deg | 82.5 deg | 84.0 deg | 80.9 deg |
-| Common-mode loop phase margin, worse of hold and track | 60 deg | 74.1 deg | 73.7 deg | 74.2 deg |
-| Worst booster phase margin | 60 deg | 66.3 deg | 66.7 deg | 65.8 deg |
-| Input-referred noise, .noise plus kT/C (an estimate) | 150 uV | 111.5 uV | 99.4 uV | 127.7 uV |
-| Ready after enable, from the DC power-down state | 2 us | 1.55 us | 1.55 us | run stops before ready |
-| First residue after ready | 1.6 mV | 0.15 mV | 0.11 mV | run stops before ready |
+| Conversions with a wrong bit or a residue error over 1.6 mV (24 conversions) | 0 | 0 | 0 | 0 |
+| Residue error at end of hold | 1.6 mV | 0.386 mV | 1.598 mV | 0.484 mV |
+| Active power at 5 MS/s | 1.2 mW | 0.330 mW | | |
+| Differential loop phase margin, hold | 60 deg | 81.2 deg | 82.4 deg | 79.6 deg |
+| Common-mode loop phase margin, worse of hold and track | 60 deg | 76.0 deg | 73.3 deg | 75.3 deg |
+| Worst booster phase margin | 60 deg | 61.6 deg | 60.0 deg | 62.4 deg |
+| Input-referred noise, .noise plus kT/C (an estimate) | 150 uV | 109.7 uV | 97.8 uV | 125.4 uV |
+| Ready after enable, from the DC power-down state | 2 us | 1.590 us | 1.590 us | 1.590 us |
+| First residue after ready | 1.6 mV | 0.275 mV | 0.265 mV | 0.282 mV |
 | Power-down current, bias and clocks off | 5 uA | | | 1.12 uA |
-| Monte Carlo at ss_cold, 20 samples, largest residue | 400 mV | | 6 samples finish, 381 to 386 mV | |
+| Monte Carlo, largest residue bound of 20 samples | 400 mV | | 387.6 mV, 20 of 20 within | |
+| Largest residue, full-scale sine at 2.27 MHz, 11 conversions | 400 mV | 386.95 mV | 388.71 mV | 386.55 mV |
+| Sampling skew, comparator input against the MDAC array | 1 ns | 0.72 ns | 0.44 ns | 0.48 ns |
+| Supply ramp: first residue error after ready | 1.6 mV | 0.276 mV | 0.266 mV | 0.283 mV |
+| Comparator offset sigma, 20 samples | 8.3 mV | | 6.88 mV | |
+| OTA unity-gain frequency into 1.2 pF, extracted | 90 MHz | 95.1 MHz | 94.5 MHz | 95.8 MHz |
+| Capacitor array feedback-to-total ratio against 2/8, extracted | 0.05% | 0.0011% | 0.0010% | 0.0012% |
 
-The stage-level transients at ss_cold and ff_hot, and 14 of the 20 Monte Carlo samples, stop with "timestep
-too small" at vrefp a few ns into a hold. Their rows, the comparator rows that are still missed, the planted
-fault whose run stops the same way, and every part not built yet (model, converter, sequencer bench, flow,
-core layout) stand in `signoff/pending` with their figures and reasons.
+The residue error at ss_cold comes from the first conversion after wake-up, at -400 mV, and is 0.45 mV or
+less on every other conversion. Every other project row is met at every corner except those listed in
+`signoff/pending`: the comparators' wrong decisions at 1 mV from a threshold (3, 4 and 2) and the runt on a
+phase when clk stops at ss_cold (0.17 V against 0.1 V).
 
-The stage bench has 1108 transistors, 75 MIM capacitors and 25 rppd resistors in the macro, and 60 more
-transistors in the bench's clock buffers, next-stage sampler and code loads. At tt one 200 ns stage cycle
-took 35 s of one thread in that run (888 s for the bench of 25 cycles and 5 ns, operating point included; the extra 5 ns reach the end of hold of the 24th conversion).
+As simulated, the macro has 1210 transistors (the extracted OTA's counted finger by finger), 75 MIM
+capacitors, 25 rppd resistors and 1049 other capacitors (wire loads and extracted parasitics). The extracted OTA has 178 transistor fingers, 4 MIM capacitors and 498 parasitic capacitors
+(823 fF of wiring), and the extracted array 36 MIM capacitors and 90 parasitic capacitors (382 fF). A
+held-input stage run of six cycles took 275 to 315 s of one thread at ss_cold on a loaded 8-core machine
+(`make solver-sweep`), about 50 s a cycle.
+
+`.ci/run` on a clean clone of this commit, with an empty HOME and on 8 cores, took 4567 s of wall time
+(76 minutes) and 25615 s of CPU (427 CPU-minutes, user and system, measured with `time`). That is over the
+project's budget of 60 minutes and 300 CPU-minutes, and within the 120 minutes that CI allows. The 20
+Monte Carlo samples take about two thirds of it, and the planted fault's stage run at tt adds 19 minutes
+of wall time at the end. A machine with fewer cores takes proportionally longer.
 
 ## Use
 
@@ -64,7 +81,8 @@ make plots         # layout plots in doc/ from the built GDS
 is not part of the project, with ngspice, xschem and Yosys on the PATH and the IHP SG13G2 kit under
 `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. While items
 stand in `signoff/pending` the verdict is SIGNOFF OPEN. `.ci/run` installs what the checks need and calls
-`make test`; the whole run took about 40 minutes on 8 cores.
+`make test`. The run takes about an hour on 8 cores and proportionally longer on fewer, because its time is
+nearly all independent ngspice runs of one thread each.
 
 ## Ports
 

@@ -126,4 +126,8 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
 - **The wake bench took 25 stage cycles.** The cases now follow each other with shorter gaps (wake with clk
   running, power-down and wake with clk stopped high, power-down before ready and wake with clk stopped
   low), in 19.3 cycles.
+- **CI runs over its budget.** With every corner and Monte Carlo sample finishing, the extracted core and
+  the breakpoints, ``.ci/run`` took 427 CPU-minutes and 76 minutes of wall time on 8 cores, against 300 and
+  60. A stage cycle costs about 50 s of one thread on a loaded machine, against the 22 s that the plan
+  assumed for the first circuit. The Monte Carlo (20 samples of 15 or 16 cycles) is two thirds of it.
 
