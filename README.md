@@ -22,10 +22,9 @@ around a gain-boosted folded-cascode OTA. It runs from one 1.08 to 1.32 V supply
 
 ## Results
 
-The figures below come from one run of `make test` on a clean clone, on 2026-12-21 (the run that the open
-items in `signoff/pending` were written from), except the Monte Carlo row, which is from the CI run of the
-same commit named below it. The OTA and the capacitor array are simulated from their extracted layouts
-(capacitance only) in every bench; every other leaf is its schematic with estimated wire loads. The verdict
+The figures below come from one run of `.ci/run` (`make test`) on a clean clone of commit ca00019, on
+2026-12-21, the run that the open items in `signoff/pending` were checked against. The OTA and the capacitor
+array are simulated from their extracted layouts (capacitance only) in every bench; every other leaf is its schematic with estimated wire loads. The verdict
 of `signoff/metmdac.toml` is SIGNOFF OPEN, and `signoff/ota.toml` and `signoff/cap_array.toml` end SIGNOFF
 PASS.
 
