@@ -131,3 +131,19 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   60. A stage cycle costs about 50 s of one thread on a loaded machine, against the 22 s that the plan
   assumed for the first circuit. The Monte Carlo (20 samples of 15 or 16 cycles) is two thirds of it.
 
+## Core layout and the new benches
+
+- **The extracted OTA lost booster phase margin** (58.6 degrees at tt on the first layout, against 66.0 on the
+  schematic, ``loop`` bench). The boosters' folding nodes and mirror gates carried the most routing. Placing
+  each booster's NMOS and PMOS halves in adjacent rows with short lanes brought it to 61.6 degrees at tt and
+  60.0 at ss_cold. More margin needs more compensation capacitance, which is not done yet.
+- **The extracted array showed a floating substrate node** coupled to every plate. A stacked substrate tap
+  now ties it to vss.
+- **The sampling skew was understated.** The first ``switch_track`` deck gave the comparator path 60 fF of
+  ideal capacitance and no top-plate devices, and read 0.04 ns. With the comparator's own input devices and
+  each path's top-plate switch in place it reads 0.44 to 0.72 ns (row sampling_skew).
+- **A phase can be cut short when run falls.** ``clockgen_stop`` at ss_cold shows a runt of 0.17 V on a 1 ns
+  grid, and a 0.25 ns sweep outside CI found 0.52 V on phi2 with run falling 6.25 ns after clk. The parking
+  gate takes run asynchronously, so it can stop a phase that has just started to rise. The gate is not
+  mended yet, and the runt rows stay listed.
+
