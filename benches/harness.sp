@@ -45,25 +45,19 @@ Xd5_load d5_load d5 vbench 0 sg13g2_inv_1
 Xready_load ready_load ready vbench 0 sg13g2_inv_1
 .ends
 
-* STEP MARKS
-* Breakpoints every 0.25 ns from 2.5 to 21.5 ns after each falling clk edge,
-* where hold starts, the comparators fire and the deadline passes, and from 0.5
-* to 8.5 ns after each rising edge, where hold ends and track starts. The 0.4 to
-* 1 ns steps of a quiet stretch before such an edge can fail their Newton
-* iteration across it, the retries at shorter steps fail too, and the run stops
-* with "timestep too small". fall is the first falling clk edge.
-.subckt bench_step_marks marks params: fall=101n
-Vmarks marks 0 pwl(
-+ 0 0 2.5n 1 2.75n 0 3n 1 3.25n 0 3.5n 1 3.75n 0 4n 1 4.25n 0 4.5n 1 4.75n 0 5n 1 5.25n 0 5.5n 1
-+ 5.75n 0 6n 1 6.25n 0 6.5n 1 6.75n 0 7n 1 7.25n 0 7.5n 1 7.75n 0 8n 1 8.25n 0 8.5n 1 8.75n 0 9n 1
-+ 9.25n 0 9.5n 1 9.75n 0 10n 1 10.25n 0 10.5n 1 10.75n 0 11n 1 11.25n 0 11.5n 1 11.75n 0 12n 1
-+ 12.25n 0 12.5n 1 12.75n 0 13n 1 13.25n 0 13.5n 1 13.75n 0 14n 1 14.25n 0 14.5n 1 14.75n 0 15n 1
-+ 15.25n 0 15.5n 1 15.75n 0 16n 1 16.25n 0 16.5n 1 16.75n 0 17n 1 17.25n 0 17.5n 1 17.75n 0 18n 1
-+ 18.25n 0 18.5n 1 18.75n 0 19n 1 19.25n 0 19.5n 1 19.75n 0 20n 1 20.25n 0 20.5n 1 20.75n 0 21n 1
-+ 21.25n 0 21.5n 1 22n 0 100.5n 1 100.75n 0 101n 1 101.25n 0 101.5n 1 101.75n 0 102n 1 102.25n 0
-+ 102.5n 1 102.75n 0 103n 1 103.25n 0 103.5n 1 103.75n 0 104n 1 104.25n 0 104.5n 1 104.75n 0 105n 1
-+ 105.25n 0 105.5n 1 105.75n 0 106n 1 106.25n 0 106.5n 1 106.75n 0 107n 1 107.25n 0 107.5n 1
-+ 107.75n 0 108n 1 108.25n 0 108.5n 1 109n 0 200n 0
-+ ) td={fall} r=0
-Rmarks marks 0 1meg
+* STEP GUIDE
+* A 1 GHz ripple on an RC node, gated on from 2.5 to 21.5 ns after each falling
+* clk edge (hold starts, the comparators fire, the deadline passes) and from 0.5
+* to 8.5 ns after each rising edge (hold ends, track starts), holds the step near
+* 0.2 ns there through the truncation-error control. A quiet stretch of 0.4 to 1
+* ns steps before such an edge can fail its Newton iteration across it, the
+* retries at shorter steps fail too, and the run stops with "timestep too small".
+* Breakpoints would do the same at twice the points, because each one restarts
+* the step at a tenth of its spacing. fall is the first falling clk edge.
+.subckt bench_step_guide guide params: fall=101n
+Vwindow window 0 pwl(0 0 2.5n 0 2.51n 1 21.5n 1 21.51n 0 100.5n 0 100.51n 1 108.5n 1 108.51n 0 200n 0)
++ td={fall} r=0
+Bripple ripple 0 V = v(window) * 0.01 * sin(6.283185e9 * time)
+Rripple ripple guide 1k
+Cguide guide 0 1p
 .ends

@@ -29,7 +29,7 @@ Rinn vinn_source vinn 50
 * CLOCK AND ENABLE
 Vclk_source clk_source 0 pulse(0 {vdd} 2n 0.2n 0.2n 99.8n 200n)
 Xclk_buffer clk clk_source vbench 0 sg13g2_buf_1
-Xstep_marks marks bench_step_marks fall=102n
+Xstep_guide guide bench_step_guide fall=102n
 Venable_source enable_source 0 pwl(0 0 1n 0 1.2n {vdd})
 Xenable_buffer enable enable_source vbench 0 sg13g2_buf_1
 
@@ -67,7 +67,7 @@ let conversion = 0
 let last_conversion = 13
 let stop_time = 352e-9
 stop when time = $&stop_time
-tran 1n 3210n
+tran 2n 3210n
 while conversion < last_conversion
   if conversion < 12
     let comparator = conversion - 6 * floor(conversion / 6)

@@ -47,7 +47,7 @@ Rinn vinn_source vinn 50
 * second, at 201 ns.
 Vclk_source clk_source 0 pulse(0 {vdd} 1n 0.2n 0.2n 99.8n 200n)
 Xclk_buffer clk clk_source vbench 0 sg13g2_buf_1
-Xstep_marks marks bench_step_marks fall=101n
+Xstep_guide guide bench_step_guide fall=101n
 Venable_source enable_source 0 pwl(0 0 0.5n 0 0.7n {vdd})
 Xenable_buffer enable enable_source vbench 0 sg13g2_buf_1
 
@@ -62,7 +62,7 @@ Xcode_loads d0 d1 d2 d3 d4 d5 ready vbench bench_code_loads
 .control
 set num_threads=1
 save v(vinp) v(vinn) v(xdut.phi1a) v(ph2ao) v(resp) v(resn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) vdd#branch
-tran 1n 5005n
+tran 2n 5005n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -46,7 +46,7 @@ Vclk_source clk_source 0 pwl(
 + 3450.2n {vdd} 3550n {vdd} 3550.2n 0 3650n 0 3650.2n {vdd} 3750n {vdd} 3750.2n 0 3850n 0 3850.2n {vdd}
 + )
 Xclk_buffer clk clk_source vbench 0 sg13g2_buf_1
-Xstep_marks marks bench_step_marks fall=150n
+Xstep_guide guide bench_step_guide fall=150n
 
 * STAGE
 Xdut vinp vinn vrefp vrefm vcm ibias clk enable ready resp resn d0 d1 d2 d3 d4 d5 ph2o ph2ao vdd 0 metmdac
@@ -59,7 +59,7 @@ Xcode_loads d0 d1 d2 d3 d4 d5 ready vbench bench_code_loads
 .control
 set num_threads=1
 save v(enable) v(ready) v(vinp) v(vinn) v(xdut.phi1a) v(ph2ao) v(resp) v(resn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
-tran 1n 3860n
+tran 2n 3860n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
