@@ -142,8 +142,19 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
 - **The sampling skew was understated.** The first ``switch_track`` deck gave the comparator path 60 fF of
   ideal capacitance and no top-plate devices, and read 0.04 ns. With the comparator's own input devices and
   each path's top-plate switch in place it reads 0.44 to 0.72 ns (row sampling_skew).
-- **A phase can be cut short when run falls.** ``clockgen_stop`` at ss_cold shows a runt of 0.17 V on a 1 ns
-  grid, and a 0.25 ns sweep outside CI found 0.52 V on phi2 with run falling 6.25 ns after clk. The parking
-  gate takes run asynchronously, so it can stop a phase that has just started to rise. The gate is not
-  mended yet, and the runt rows stay listed.
+- **A phase could be cut short when run fell.** The parking gate took run only at the track and hold
+  requests, so run falling just as a phase began to rise left a runt. ``clockgen_stop`` at ss_cold read
+  0.17 V on its 1 ns grid, and a 0.25 ns sweep of the run edge outside CI found 0.59 V on phi2 with run
+  falling 6.25 ns after clk fell, and 0.16 V on phi1 with run falling 6.5 ns after clk rose. Hold rises over
+  about 1 ns at ss_cold, and a half-started hold reached phi2 as a pulse 1 ns after run fell. run still stops
+  the requests, and the last predriver of phi1, phi2, ph2o, phi2a, ph2ao, clkc and dl is now an OAI gate that
+  latches, with its feedback from the complement's predriver so that each pair parks together. While run is
+  high it is an inverter. Once run is low it keeps a phase that has begun until the phase's own input falls,
+  and it cannot start one that has not. The same sweep, with run falling 0.25 to 20 ns after a falling clk
+  edge and 0.25 to 10 ns after a rising one, now reads at most 0.039 V at ss_cold, and every phase parks
+  within 2.53 ns. Driving ph2o and ph2ao from the complement predrivers instead put them two stages late, and
+  a kept phase then reached ph2ao after the bench's 0.7 ns. Two faults remain and are listed: near the
+  latch's decision point a phase can still show a bump inside those 0.7 ns (0.15 V on ph2ao at ff_hot), and
+  phi1a and phi1ab still take run directly, so run falling within 0.75 ns after a falling clk edge can cut
+  phi1ab or dip phi1a. The bench measures neither.
 
