@@ -140,7 +140,7 @@ T {balances the NMOS, near-equal Ron on paired taps at ss_cold} 1620 200 0 0 0.2
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 160 0 0 {name=Mdpn
 model=sg13_lv_nmos
 spiceprefix=X
-w=1u
+w=2u
 l=0.5u
 ng=1
 m=1}
@@ -148,11 +148,11 @@ C {lab_pin.sym} 2100 130 0 0 {name=l10_0 sig_type=std_logic lab=thpl}
 C {lab_pin.sym} 2060 160 0 1 {name=l10_1 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 2100 190 0 0 {name=l10_2 sig_type=std_logic lab=thpl}
 C {lab_pin.sym} 2100 160 0 0 {name=l10_3 sig_type=std_logic lab=vss}
-T {half of XMtpn on the tap side} 2140 200 0 0 0.2 0.2 {layer=8}
+T {same area as XMtpn} 2140 200 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 160 0 0 {name=Mdpp
 model=sg13_lv_pmos
 spiceprefix=X
-w=5u
+w=10u
 l=0.5u
 ng=1
 m=1}
@@ -160,11 +160,11 @@ C {lab_pin.sym} 2620 190 0 0 {name=l11_0 sig_type=std_logic lab=thpl}
 C {lab_pin.sym} 2580 160 0 1 {name=l11_1 sig_type=std_logic lab=phi2}
 C {lab_pin.sym} 2620 130 0 0 {name=l11_2 sig_type=std_logic lab=thpl}
 C {lab_pin.sym} 2620 160 0 0 {name=l11_3 sig_type=std_logic lab=vdd}
-T {half of XMtpp on the tap side} 2660 200 0 0 0.2 0.2 {layer=8}
+T {same area as XMtpp} 2660 200 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=Mdnn
 model=sg13_lv_nmos
 spiceprefix=X
-w=1u
+w=2u
 l=0.5u
 ng=1
 m=1}
@@ -172,11 +172,11 @@ C {lab_pin.sym} 20 290 0 0 {name=l12_0 sig_type=std_logic lab=thnl}
 C {lab_pin.sym} -20 320 0 1 {name=l12_1 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 20 350 0 0 {name=l12_2 sig_type=std_logic lab=thnl}
 C {lab_pin.sym} 20 320 0 0 {name=l12_3 sig_type=std_logic lab=vss}
-T {half of XMtnn on the tap side} 60 360 0 0 0.2 0.2 {layer=8}
+T {same area as XMtnn} 60 360 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 320 0 0 {name=Mdnp
 model=sg13_lv_pmos
 spiceprefix=X
-w=5u
+w=10u
 l=0.5u
 ng=1
 m=1}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 540 350 0 0 {name=l13_0 sig_type=std_logic lab=thnl}
 C {lab_pin.sym} 500 320 0 1 {name=l13_1 sig_type=std_logic lab=phi2}
 C {lab_pin.sym} 540 290 0 0 {name=l13_2 sig_type=std_logic lab=thnl}
 C {lab_pin.sym} 540 320 0 0 {name=l13_3 sig_type=std_logic lab=vdd}
-T {half of XMtnp on the tap side} 580 360 0 0 0.2 0.2 {layer=8}
+T {same area as XMtnp} 580 360 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 320 0 0 {name=Mtail
 model=sg13_lv_nmos
 spiceprefix=X
@@ -921,51 +921,3 @@ m=1}
 C {lab_pin.sym} 2080 2210 0 0 {name=l88_0 sig_type=std_logic lab=thnl}
 C {lab_pin.sym} 2080 2270 0 0 {name=l88_1 sig_type=std_logic lab=vss}
 T {0.5 pF, 25 times the plate in series with the gate} 2140 2280 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=Mbpn
-model=sg13_lv_nmos
-spiceprefix=X
-w=1u
-l=0.5u
-ng=1
-m=1}
-C {lab_pin.sym} 20 2370 0 0 {name=l89_0 sig_type=std_logic lab=bp}
-C {lab_pin.sym} -20 2400 0 1 {name=l89_1 sig_type=std_logic lab=phi2b}
-C {lab_pin.sym} 20 2430 0 0 {name=l89_2 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 20 2400 0 0 {name=l89_3 sig_type=std_logic lab=vss}
-T {half of XMtpn on the plate side, so the plate keeps its charge while a slow switch closes at ss_cold} 60 2440 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2400 0 0 {name=Mbpp
-model=sg13_lv_pmos
-spiceprefix=X
-w=5u
-l=0.5u
-ng=1
-m=1}
-C {lab_pin.sym} 540 2430 0 0 {name=l90_0 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 500 2400 0 1 {name=l90_1 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 540 2370 0 0 {name=l90_2 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 540 2400 0 0 {name=l90_3 sig_type=std_logic lab=vdd}
-T {half of XMtpp on the plate side} 580 2440 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2400 0 0 {name=Mbnn
-model=sg13_lv_nmos
-spiceprefix=X
-w=1u
-l=0.5u
-ng=1
-m=1}
-C {lab_pin.sym} 1060 2370 0 0 {name=l91_0 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 1020 2400 0 1 {name=l91_1 sig_type=std_logic lab=phi2b}
-C {lab_pin.sym} 1060 2430 0 0 {name=l91_2 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 1060 2400 0 0 {name=l91_3 sig_type=std_logic lab=vss}
-T {half of XMtnn on the plate side, so the plate keeps its charge while a slow switch closes at ss_cold} 1100 2440 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2400 0 0 {name=Mbnp
-model=sg13_lv_pmos
-spiceprefix=X
-w=5u
-l=0.5u
-ng=1
-m=1}
-C {lab_pin.sym} 1580 2430 0 0 {name=l92_0 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 1540 2400 0 1 {name=l92_1 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 1580 2370 0 0 {name=l92_2 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 1580 2400 0 0 {name=l92_3 sig_type=std_logic lab=vdd}
-T {half of XMtnp on the plate side} 1620 2440 0 0 0.2 0.2 {layer=8}
