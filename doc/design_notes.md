@@ -105,6 +105,29 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   regenerating latch, and at ss_cold the late input won. The stack is gone. dl now sets qb as logic in the
   output latch, beside setqb, and the output latch's lock-out keeps a later decision of the latch from
   reaching q. The comparator bench gives ``default_ok = 1`` at ss_cold, with a decision time of 2.54 ns.
+- **Comparator trip points sat inside their thresholds** (``comparator`` bench, 3, 4 and 2 wrong decisions
+  at 1 mV from a threshold at tt, ss_cold and ff_hot). All six trip points were bisected at tt to 0.28 mV in
+  a held-input deck outside CI, with the ladder, with only the comparator under test firing, and with ideal
+  taps. The comparator on the same tap pair decides the other way with 100 to 500 mV of overdrive, and its
+  plates moved the shared taps by 2 to 5 mV as they connected and by another 0.3 to 1.4 mV as it fired. Each
+  threshold input now reaches its reference switch through 40 kOhm and a local 0.5 pF (20 ns), which keeps
+  that charge out of a decision in progress. The bench's tap disturbance fell from 4.1 to 0.19 mV at tt, the
+  threshold error of comparator 5 from -4.75 to -1.75 mV, and the count to 2, 4 and 2. The decision time
+  rose by 0.14 ns (2.67 ns at ss_cold) and the offset sigma read 7.04 mV at ss_cold (6.88 before). Two
+  shifts remain. Each hold every plate takes about 45 fF times the tap's distance from the input common
+  mode, which loads the ladder like a switched-capacitor resistor, so in steady state the pairs t9-t7,
+  t11-t5 and t13-t3 sit 1.0, 2.8 and 3.1 mV inside nominal at tt and ss_cold alike. With ideal taps the
+  comparator's own trip moves 0.8 to 1.9 mV outward at tt and up to 4 mV inward at ss_cold, and the bench
+  shows it outward at ff_hot. Three further attempts were dropped:
+  - inner ladder units 2 to 4.5% longer held the taps on nominal in steady state (1 wrong at tt), but the
+    first conversion, which sees no sag yet, then tripped outward;
+  - dummies split between the tap and plate sides of the reference switch, with longer outer ladder units,
+    gave 3 wrong at tt (outward) and 3 at ss_cold;
+  - the split dummies alone gave 1, 3 and 4, all outward, because they moved every trip outward by 3 to
+    5 mV, and an offset sigma of 7.30 mV.
+
+  The row stays listed. Closing it needs more time between the reference connection and clkc, a preamplifier,
+  or a lower-impedance ladder, which the residue budget at ss_cold does not allow.
 - **Internal stack nets and routes between blocks carried no wire load.** The comparator's and DAC
   switch's stack nets, the clock generator's internal nodes, the ladder's, the bias generator's and the
   bootstrap nodes had none, and neither had the clock, decision, tap and bias routes between the blocks.
