@@ -49,6 +49,84 @@ proc device_mim {w l} {
     return $cell
 }
 
+# GDS real, excess-64 base-16
+proc gdsreal {bytes} {
+    binary scan $bytes Wu whole
+    set value [expr {($whole & 0xffffffffffffff) / pow(2, 56) * pow(16, (($whole >> 56) & 0x7f) - 64)}]
+    return [expr {$whole >> 63 ? -$value : $value}]
+}
+
+# Magic leaves EXTBlock (111/0) out of the GDS of a resistor it drew, and
+# without it the rppd is no device. The layer is added to the written GDS over
+# the poly grown by the given margin, one box before the end of each structure.
+proc add_extblock {path margin} {
+    set file [open $path rb]
+    set data [read $file]
+    close $file
+    set out ""
+    set pos 0
+    set layer -1
+    set box {}
+    while {$pos + 4 <= [string length $data]} {
+        binary scan $data @${pos}Sucu length type
+        if {$length < 4} break
+        set record [string range $data $pos [expr {$pos + $length - 1}]]
+        switch $type {
+            3 { set meters [gdsreal [string range $record 12 19]] }
+            13 { binary scan $record @4S layer }
+            16 {
+                if {$layer == 5} {
+                    binary scan $record @4I* xy
+                    foreach {x y} $xy {
+                        if {![llength $box]} { set box [list $x $y $x $y] }
+                        lassign $box x1 y1 x2 y2
+                        set box [list [expr {min($x1, $x)}] [expr {min($y1, $y)}] [expr {max($x2, $x)}] [expr {max($y2, $y)}]]
+                    }
+                }
+            }
+            7 {
+                if {![llength $box]} { error "no poly in $path" }
+                set grow [expr {round($margin * 1e-6 / $meters)}]
+                lassign $box x1 y1 x2 y2
+                set x1 [expr {$x1 - $grow}]
+                set y1 [expr {$y1 - $grow}]
+                set x2 [expr {$x2 + $grow}]
+                set y2 [expr {$y2 + $grow}]
+                append out [binary format SccSccSSccSSccI10Scc 4 8 0 6 13 2 111 6 14 2 0 44 16 3 \
+                    [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] 4 17 0]
+                set box {}
+            }
+        }
+        append out $record
+        incr pos $length
+        if {$type == 4} break
+    }
+    set file [open $path wb]
+    puts -nonewline $file $out
+    close $file
+}
+
+# The rppd cell is drawn, written, given its EXTBlock and read back read-only,
+# so that the final GDS carries the layer. The generator's segments sit at a
+# pitch of w + 0.48 um, each with its head contact 0.24 um beyond the body,
+# and are joined in series by the caller.
+proc device_rppd {w l nx} {
+    set cell [string map {. p} "rppd_w${w}_l${l}_nx${nx}"]
+    file delete -force $cell.mag $cell.gds
+    load $cell -force
+    box 0 0 0 0
+    sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $w l $l nx $nx bar 0 doports 0]]
+    gds write $cell.gds
+    add_extblock $cell.gds 0.18
+    load ota
+    cellname delete $cell
+    gds readonly true
+    gds read $cell.gds
+    gds readonly false
+    load ota
+    return $cell
+}
+
 # ROWS
 # Each row, from the bottom: gap between groups, then groups of abutted
 # instances {type w l nf even-strip-net odd-strip-net gate bulk}. A group
@@ -251,8 +329,14 @@ foreach {net xs} $risers {
 
 # COMPENSATION CAPACITORS
 # MIM above the rows: the bottom plate reaches its supply riser on metal5, the
-# top plate its gate riser through TopMetal1 and an island of metal5.
+# top plate its gate riser through TopMetal1 and an island of metal5. The NMOS
+# cascode boosters have a series rppd instead, placed beside the input pair.
 set mim [device_mim 8 8]
+set zerowidth 0.5
+set zerolength 9.6
+set zero [device_rppd $zerowidth $zerolength 3]
+set zeropitch [expr {$zerowidth + 0.48}]
+set zerohead [expr {$zerolength / 2.0 + 0.24}]
 foreach {gate supply low high} {gatenp vss 0 2 gatepp vdd 5 6} {
     set y [expr {([dict get $rowtop $low] + [dict get $rowbase $high]) / 2.0}]
     foreach side {-1 1} {
@@ -264,11 +348,39 @@ foreach {gate supply low high} {gatenp vss 0 2 gatepp vdd 5 6} {
         getcell $mim child 0 0 parent [ongrid $cx]um [ongrid $y]um
         rect metal5 [expr {min($sx, $cx)}] [expr {$y - 0.5}] [expr {max($sx, $cx)}] [expr {$y + 0.5}]
         pad via4 $sx $y
-        rect metal6 [expr {min($gx, $cx)}] [expr {$y - 0.85}] [expr {max($gx, $cx)}] [expr {$y + 0.85}]
-        rect metal5 [expr {$gx - 1.2}] [expr {$y - 1.2}] [expr {$gx + 1.2}] [expr {$y + 1.2}]
-        rect metal6 [expr {$gx - 1.3}] [expr {$y - 1.3}] [expr {$gx + 1.3}] [expr {$y + 1.3}]
-        pad via5 $gx $y 0.85
-        pad via4 $gx $y
+        if {$gate eq "gatepp"} {
+            rect metal6 [expr {min($gx, $cx)}] [expr {$y - 0.85}] [expr {max($gx, $cx)}] [expr {$y + 0.85}]
+            rect metal5 [expr {$gx - 1.2}] [expr {$y - 1.2}] [expr {$gx + 1.2}] [expr {$y + 1.2}]
+            rect metal6 [expr {$gx - 1.3}] [expr {$y - 1.3}] [expr {$gx + 1.3}] [expr {$y + 1.3}]
+            pad via5 $gx $y 0.85
+            pad via4 $gx $y
+            continue
+        }
+
+        # series resistor, outer segment to the plate, inner one to the gate
+        set ry [expr {([dict get $rowbase 3] + [dict get $rowtop 4]) / 2.0}]
+        box 0 0 0 0
+        getcell $zero child 0 0 parent [ongrid $cx]um [ongrid $ry]um
+        set outer [expr {$cx + $side * $zeropitch}]
+        set inner [expr {$cx - $side * $zeropitch}]
+        set top [expr {$ry + $zerohead}]
+        set bottom [expr {$ry - $zerohead}]
+        rect metal2 [expr {min($outer, $cx) - 0.18}] [expr {$top - 0.185}] [expr {max($outer, $cx) + 0.18}] [expr {$top + 0.185}]
+        rect metal2 [expr {min($inner, $cx) - 0.18}] [expr {$bottom - 0.185}] [expr {max($inner, $cx) + 0.18}] [expr {$bottom + 0.185}]
+
+        # plate up to the outer head
+        rect metal6 [expr {$outer - 0.85}] $y [expr {$outer + 0.85}] $bottom
+        rect metal5 [expr {$outer - 1.2}] [expr {$bottom - 1.2}] [expr {$outer + 1.2}] [expr {$bottom + 1.2}]
+        rect metal6 [expr {$outer - 1.3}] [expr {$bottom - 1.3}] [expr {$outer + 1.3}] [expr {$bottom + 1.3}]
+        pad via5 $outer $bottom 0.85
+        foreach via {via4 via3 via2} { pad $via $outer $bottom }
+
+        # inner head over to the gate riser, which is extended up on metal4
+        foreach via {via2 via3 via4} { pad $via $inner $top }
+        rect metal5 [expr {min($inner, $gx) - 0.5}] [expr {$top - 0.5}] [expr {max($inner, $gx) + 0.5}] [expr {$top + 0.5}]
+        pad via4 $gx $top
+        set riser [tcl::mathfunc::max {*}[dict get $riserlanes $net]]
+        rect metal4 [expr {$gx - 0.15}] $riser [expr {$gx + 0.15}] [expr {$top + 0.15}]
     }
 }
 

@@ -148,6 +148,8 @@ N 680 -320 760 -320 {lab=gatenn}
 N 620 -320 680 -320 {lab=gatenn}
 N 600 -320 620 -320 {lab=gatenn}
 N 680 -100 760 -100 {lab=gatenn}
+N -680 -260 -680 -230 {lab=zeronp}
+N 680 -260 680 -230 {lab=zeronn}
 N 1100 -830 1100 -800 {lab=bpnv}
 N 1100 -800 1200 -800 {lab=bpnv}
 N 1200 -800 1300 -800 {lab=bpnv}
@@ -643,13 +645,29 @@ w=2.5u
 l=1u
 ng=1
 m=1}
-C {sg13g2_pr/cap_cmim.sym} -680 -290 0 0 {name=Cbnp
+C {sg13g2_pr/rppd.sym} -680 -290 0 0 {name=Rbnp
+model=rppd
+spiceprefix=X
+w=0.5u
+l=28.8u
+b=0
+m=1
+body=vss}
+C {sg13g2_pr/cap_cmim.sym} -680 -200 0 0 {name=Cbnp
 model=cap_cmim
 spiceprefix=X
 w=8u
 l=8u
 m=1}
-C {sg13g2_pr/cap_cmim.sym} 680 -290 0 0 {name=Cbnn
+C {sg13g2_pr/rppd.sym} 680 -290 0 0 {name=Rbnn
+model=rppd
+spiceprefix=X
+w=0.5u
+l=28.8u
+b=0
+m=1
+body=vss}
+C {sg13g2_pr/cap_cmim.sym} 680 -200 0 0 {name=Cbnn
 model=cap_cmim
 spiceprefix=X
 w=8u
@@ -758,7 +776,7 @@ C {lab_pin.sym} -820 -500 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -740 -590 0 0 {name=l18 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} -700 -620 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -700 -590 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -680 -260 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -680 -170 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -640 -70 0 1 {name=l22 sig_type=std_logic lab=pd}
 C {lab_pin.sym} -680 -40 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -680 -70 0 0 {name=l24 sig_type=std_logic lab=vss}
@@ -813,6 +831,7 @@ C {lab_wire.sym} -940 220 0 0 {name=l72 sig_type=std_logic lab=bnpf1}
 C {lab_wire.sym} -1260 220 0 0 {name=l73 sig_type=std_logic lab=bnpf2}
 C {lab_wire.sym} -800 -560 0 0 {name=l74 sig_type=std_logic lab=gatepp}
 C {lab_wire.sym} -760 -200 0 0 {name=l75 sig_type=std_logic lab=gatenp}
+C {lab_wire.sym} -680 -245 0 0 {name=l200 sig_type=std_logic lab=zeronp}
 C {lab_pin.sym} 600 -800 0 1 {name=l76 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 560 -830 0 1 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 560 -800 0 0 {name=l78 sig_type=std_logic lab=vdd}
@@ -834,7 +853,7 @@ C {lab_pin.sym} 820 -500 0 1 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 -590 0 1 {name=l94 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 700 -620 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 -590 0 0 {name=l96 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 680 -260 0 1 {name=l97 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 -170 0 1 {name=l97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 -70 0 0 {name=l98 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 680 -40 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 -70 0 1 {name=l100 sig_type=std_logic lab=vss}
@@ -889,6 +908,7 @@ C {lab_wire.sym} 940 220 0 0 {name=l148 sig_type=std_logic lab=bnnf1}
 C {lab_wire.sym} 1260 220 0 0 {name=l149 sig_type=std_logic lab=bnnf2}
 C {lab_wire.sym} 800 -560 0 0 {name=l150 sig_type=std_logic lab=gatepn}
 C {lab_wire.sym} 760 -200 0 0 {name=l151 sig_type=std_logic lab=gatenn}
+C {lab_wire.sym} 680 -245 0 1 {name=l201 sig_type=std_logic lab=zeronn}
 C {lab_pin.sym} -40 -800 0 0 {name=l152 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 0 -830 0 0 {name=l153 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 -800 0 1 {name=l154 sig_type=std_logic lab=vdd}
@@ -908,7 +928,8 @@ T {output to vcm} -375 -462 0 0 0.2 0.2 {layer=8}
 T {output to vcm} -375 -522 0 0 0.2 0.2 {layer=8}
 T {booster unity gain between the closed-loop bandwidth and the folding pole} -835 -535 0 1 0.2 0.2 {layer=8}
 T {cascode off} -675 -582 0 0 0.2 0.2 {layer=8}
-T {booster unity gain between the closed-loop bandwidth and the folding pole} -695 -295 0 1 0.2 0.2 {layer=8}
+T {15 kOhm, a zero near 110 MHz for phase margin} -695 -295 0 1 0.2 0.2 {layer=8}
+T {booster unity gain between the closed-loop bandwidth and the folding pole} -695 -205 0 1 0.2 0.2 {layer=8}
 T {cascode off} -655 -62 0 0 0.2 0.2 {layer=8}
 T {header} -1075 -852 0 0 0.2 0.2 {layer=8}
 T {half unit source} -925 -732 0 1 0.2 0.2 {layer=8}
@@ -940,7 +961,8 @@ T {output to vcm} 375 -462 0 1 0.2 0.2 {layer=8}
 T {output to vcm} 375 -522 0 1 0.2 0.2 {layer=8}
 T {booster unity gain between the closed-loop bandwidth and the folding pole} 835 -535 0 0 0.2 0.2 {layer=8}
 T {cascode off} 675 -582 0 1 0.2 0.2 {layer=8}
-T {booster unity gain between the closed-loop bandwidth and the folding pole} 695 -295 0 0 0.2 0.2 {layer=8}
+T {15 kOhm, a zero near 110 MHz for phase margin} 695 -295 0 0 0.2 0.2 {layer=8}
+T {booster unity gain between the closed-loop bandwidth and the folding pole} 695 -205 0 0 0.2 0.2 {layer=8}
 T {cascode off} 655 -62 0 1 0.2 0.2 {layer=8}
 T {header} 1075 -852 0 1 0.2 0.2 {layer=8}
 T {half unit source} 925 -732 0 0 0.2 0.2 {layer=8}
