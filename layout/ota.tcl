@@ -373,9 +373,11 @@ foreach {gate supply low high} {gatenp vss 0 2 gatepp vdd 5 6} {
         rect metal5 [expr {$outer - 1.2}] [expr {$bottom - 1.2}] [expr {$outer + 1.2}] [expr {$bottom + 1.2}]
         rect metal6 [expr {$outer - 1.3}] [expr {$bottom - 1.3}] [expr {$outer + 1.3}] [expr {$bottom + 1.3}]
         pad via5 $outer $bottom 0.85
+        foreach layer {metal2 metal3 metal4} { pad $layer $outer $bottom 0.2 }
         foreach via {via4 via3 via2} { pad $via $outer $bottom }
 
         # inner head over to the gate riser, which is extended up on metal4
+        foreach layer {metal2 metal3 metal4} { pad $layer $inner $top 0.2 }
         foreach via {via2 via3 via4} { pad $via $inner $top }
         rect metal5 [expr {min($inner, $gx) - 0.5}] [expr {$top - 0.5}] [expr {max($inner, $gx) + 0.5}] [expr {$top + 0.5}]
         pad via4 $gx $top
