@@ -928,7 +928,7 @@ T {output to vcm} -375 -462 0 0 0.2 0.2 {layer=8}
 T {output to vcm} -375 -522 0 0 0.2 0.2 {layer=8}
 T {booster unity gain between the closed-loop bandwidth and the folding pole} -835 -535 0 1 0.2 0.2 {layer=8}
 T {cascode off} -675 -582 0 0 0.2 0.2 {layer=8}
-T {15 kOhm, a zero near 110 MHz for phase margin} -695 -295 0 1 0.2 0.2 {layer=8}
+T {15 kOhm, zero near 110 MHz for phase margin, 0.5 um wide as its spread is harmless} -695 -295 0 1 0.2 0.2 {layer=8}
 T {booster unity gain between the closed-loop bandwidth and the folding pole} -695 -205 0 1 0.2 0.2 {layer=8}
 T {cascode off} -655 -62 0 0 0.2 0.2 {layer=8}
 T {header} -1075 -852 0 0 0.2 0.2 {layer=8}
@@ -961,7 +961,7 @@ T {output to vcm} 375 -462 0 1 0.2 0.2 {layer=8}
 T {output to vcm} 375 -522 0 1 0.2 0.2 {layer=8}
 T {booster unity gain between the closed-loop bandwidth and the folding pole} 835 -535 0 0 0.2 0.2 {layer=8}
 T {cascode off} 675 -582 0 1 0.2 0.2 {layer=8}
-T {15 kOhm, a zero near 110 MHz for phase margin} 695 -295 0 0 0.2 0.2 {layer=8}
+T {15 kOhm, zero near 110 MHz for phase margin, 0.5 um wide as its spread is harmless} 695 -295 0 0 0.2 0.2 {layer=8}
 T {booster unity gain between the closed-loop bandwidth and the folding pole} 695 -205 0 0 0.2 0.2 {layer=8}
 T {cascode off} 655 -62 0 1 0.2 0.2 {layer=8}
 T {header} 1075 -852 0 1 0.2 0.2 {layer=8}
