@@ -159,7 +159,18 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
 - **The extracted OTA lost booster phase margin** (58.6 degrees at tt on the first layout, against 66.0 on the
   schematic, ``loop`` bench). The boosters' folding nodes and mirror gates carried the most routing. Placing
   each booster's NMOS and PMOS halves in adjacent rows with short lanes brought it to 61.6 degrees at tt and
-  60.0 at ss_cold. More margin needs more compensation capacitance, which is not done yet.
+  60.0 at ss_cold. More margin needed a compensation zero, below.
+- **Booster phase margin at the crossings.** The extracted NMOS cascode boosters read 59.2 degrees at ss_cold
+  with 1.32 V and 57.4 at ss_bcs (``make crossings``), while the PMOS cascode boosters stayed near 76. The
+  missing phase grows almost in proportion to frequency, like a pole near 50 MHz. A larger capacitor alone
+  helps little: 10 x 10 um gave 64.8 degrees at ss_cold with 1.32 V and pulled the booster unity gain to
+  23 MHz, below the differential loop's 27 MHz, which would slow the settling doublet. A 15 kOhm rppd in
+  series with each 97 fF capacitor places a zero near 110 MHz. The margin is now 67.0 to 74.5 degrees at
+  every corner and crossing, with the booster unity gain still near 31 MHz. ota_gbw rose from 95 to 100.6 MHz
+  at tt, and ff_wcs, which missed at 85.9 MHz, now reads 91.4 MHz. The resistors sit beside the input pair,
+  inside the old outline. Magic writes no EXTBlock for an rppd that it draws, so the layout script adds it to
+  the resistor cell's own GDS and reads that cell back with ``gds readonly true``. The generator's snake
+  option stops with "Empty stack", so the three segments are joined on Metal2.
 - **The extracted array showed a floating substrate node** coupled to every plate. A stacked substrate tap
   now ties it to vss.
 - **The sampling skew was understated.** The first ``switch_track`` deck gave the comparator path 60 fF of
