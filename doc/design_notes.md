@@ -171,6 +171,9 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   inside the old outline. Magic writes no EXTBlock for an rppd that it draws, so the layout script adds it to
   the resistor cell's own GDS and reads that cell back with ``gds readonly true``. The generator's snake
   option stops with "Empty stack", so the three segments are joined on Metal2.
+- **Floating slivers at the booster resistors.** The extracted OTA has six floating nets, one at the lower
+  end of each rppd segment, with about 1.2 fF to vss and 60 aF to the booster gates. LVS matches and the
+  series chains are whole. Their cause in the drawn resistor cell was not traced, and they are left as they are.
 - **The extracted array showed a floating substrate node** coupled to every plate. A stacked substrate tap
   now ties it to vss.
 - **The sampling skew was understated.** The first ``switch_track`` deck gave the comparator path 60 fF of
