@@ -195,3 +195,11 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   phi1a and phi1ab still take run directly, so run falling within 0.75 ns after a falling clk edge can cut
   phi1ab or dip phi1a. The bench measures neither.
 
+## Crossings
+
+- **The comparator deadline ran late with fast devices and slow passives.** ``make crossings`` read
+  deadline_delay 14.43 ns at ff_wcs against its 14 ns limit, and 9.00 ns at ss_bcs. The delay is mostly the
+  rppd and MIM of the dl RC, so it follows the passive corner more than the devices. The rppd is now 130 um
+  instead of 140 um, which centres the spread in its window: 8.52 ns at ss_bcs, 13.47 ns at ff_wcs, and 9.44
+  to 11.54 ns over the three corners (``signoff sim sweeps/metmdac_sweeps.toml clockgen`` at five corners).
+
