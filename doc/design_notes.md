@@ -202,4 +202,18 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   rppd and MIM of the dl RC, so it follows the passive corner more than the devices. The rppd is now 130 um
   instead of 140 um, which centres the spread in its window: 8.52 ns at ss_bcs, 13.47 ns at ff_wcs, and 9.44
   to 11.54 ns over the three corners (``signoff sim sweeps/metmdac_sweeps.toml clockgen`` at five corners).
+- **The first conversion at ss_cold misses by 0.01 mV.** On commit ed090f8 the ``stage`` bench at ss_cold
+  reads -1.610 mV on its first conversion (-400 mV, 300 ns after enable, before ready), against 1.6 mV. Every
+  later conversion is within 0.50 mV. The same conversion reads -1.598 mV in the CI run of ca00019 and
+  -1.578 mV with the booster zero alone, so it has sat on the limit since the core was drawn. Reproduced in
+  four conversions (the bench cut to 1 us), the output common mode at the end of the first hold is 644 mV
+  against 550 mV, and the error halves each cycle (603, 579 and 566 mV), as the CMFB's refresh capacitors
+  equal its sense capacitors. With the clock started 1 us after enable the first conversion reads +0.575 mV
+  and a common mode of 537 mV, so the stage is converting before its bias and common-mode loop have settled.
+  vx recovers slowly from the first track, which pulls it from 0.21 to 0.39 V (0.305 V at 1 us), so four
+  variants of the vx source were tried in the short run: the source and resistor two and three times
+  stiffer (-1.720 and -1.822 mV), twice the decoupling capacitor (-2.175 mV), and half the current into
+  twice the resistance (-1.709 mV). Each was worse, and the source is unchanged. The start-up of the
+  common-mode loop (its preset values, and the summing nodes' level before the first track) is the next
+  place to look. function and residue_error stay listed at ss_cold.
 
