@@ -49,7 +49,7 @@ Xready_load ready_load ready vbench 0 sg13g2_inv_1
 * A 1 GHz ripple on an RC node, gated on from 2.5 to 21.5 ns after each falling
 * clk edge (hold starts, the comparators fire, the deadline passes) and from 0.5
 * to 8.5 ns after each rising edge (hold ends, track starts), holds the step near
-* 0.2 ns there through the truncation-error control. A quiet stretch of 0.4 to 1
+* 0.12 ns there through the truncation-error control. A quiet stretch of 0.4 to 1
 * ns steps before such an edge can fail its Newton iteration across it, the
 * retries at shorter steps fail too, and the run stops with "timestep too small".
 * Breakpoints would do the same at twice the points, because each one restarts
@@ -57,7 +57,7 @@ Xready_load ready_load ready vbench 0 sg13g2_inv_1
 .subckt bench_step_guide guide params: fall=101n
 Vwindow window 0 pwl(0 0 2.5n 0 2.51n 1 21.5n 1 21.51n 0 100.5n 0 100.51n 1 108.5n 1 108.51n 0 200n 0)
 + td={fall} r=0
-Bripple ripple 0 V = v(window) * 0.01 * sin(6.283185e9 * time)
+Bripple ripple 0 V = v(window) * 0.03 * sin(6.283185e9 * time)
 Rripple ripple guide 1k
 Cguide guide 0 1p
 .ends

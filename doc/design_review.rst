@@ -173,7 +173,7 @@ such items stand in ``signoff/pending``.
        corner and with input levels other than the stage bench's, so no corner row was known to hold.
      - Serious
      - The stop comes where a steep internal edge (phi2 rising, clkc, dl) falls inside one long step after
-       a quiet stretch. Every stage-level deck holds the step near 0.2 ns from 2.5 to 21.5 ns after each
+       a quiet stretch. Every stage-level deck holds the step near 0.12 ns from 2.5 to 21.5 ns after each
        falling clk edge and from 0.5 to 8.5 ns after each rising edge, and uses KLU.
      - ``solver-sweep`` target (held input at three corners, 41 levels each, results in the design notes)
        and every corner and Monte Carlo sample of the stage, wake, near_nyquist, wake_ramp and mismatch

@@ -127,7 +127,7 @@ nearly all independent ngspice runs of one thread each.
   gate netlist as SPICE in the kit's pin order, because Yosys's own SPICE writer guesses it.
 - Benches are plain ngspice decks in `benches/`. The stage, wake, wake_ramp, near_nyquist and mismatch
   benches leave a record that the matching script in `tools/` judges, and each script has its own tests
-  under `tests/`. Every stage-level deck holds the solver step near 0.2 ns for a few ns after each clock edge
+  under `tests/`. Every stage-level deck holds the solver step near 0.12 ns for a few ns after each clock edge
   (`bench_step_guide` in `benches/harness.sp`), because a long step across one of the internal edges there
   stops the run.
 - `sweeps/metmdac_sweeps.toml` holds the benches and corners that run outside CI (the solver sweep and the
