@@ -53,11 +53,12 @@ less on every other conversion. Every other project row is met at every corner e
 `signoff/pending`: the comparators' wrong decisions at 1 mV from a threshold (3, 4 and 2) and the runt on a
 phase when clk stops at ss_cold (0.17 V against 0.1 V).
 
-As simulated, the macro has 1210 transistors (the extracted OTA's counted finger by finger), 75 MIM
-capacitors, 25 rppd resistors and 1049 other capacitors (wire loads and extracted parasitics). The extracted OTA has 178 transistor fingers, 4 MIM capacitors and 498 parasitic capacitors
-(823 fF of wiring), and the extracted array 36 MIM capacitors and 90 parasitic capacitors (382 fF). A
-held-input stage run of six cycles took 275 to 315 s of one thread at ss_cold on a loaded 8-core machine
-(`make solver-sweep`), about 50 s a cycle.
+As simulated, the macro has 1234 transistors (the extracted OTA's counted finger by finger), 87 MIM
+capacitors, 43 rppd resistors and 1155 other capacitors (wire loads and extracted parasitics). The extracted
+OTA has 178 transistor fingers, 4 MIM capacitors, 6 rppd segments and 592 parasitic capacitors (842 fF of
+wiring), and the extracted array 36 MIM capacitors and 90 parasitic capacitors (382 fF). A held-input stage
+run of six cycles (`make solver-sweep` on commit ed090f8) took 160 to 207 s of one thread at tt, 167 to 222 s
+at ss_cold and 171 to 236 s at ff_hot on a loaded 8-core machine, about 30 to 37 s a cycle.
 
 `.ci/run` on a clean clone of this commit, with an empty HOME and on 8 cores, took 4567 s of wall time
 (76 minutes) and 25615 s of CPU (427 CPU-minutes, user and system, measured with `time`). That is over the
@@ -118,7 +119,8 @@ nearly all independent ngspice runs of one thread each.
   `build/layout/cap_array.gds`. The capacitor array is a 6 x 6 common-centroid grid with a ring of 20
   dummies, the feedback units at the centre and TopMetal1 top-plate straps over a grounded Metal5 mesh. The
   OTA's input pair is common centroid in two rows with dummies at the row ends, the sinks and loads are
-  interdigitated and the boosters are mirrored about the axis. Each drawn block has its own configuration of
+  interdigitated and the boosters are mirrored about the axis. Each NMOS cascode booster's capacitor has a
+  15 kOhm rppd in series, placed beside the input pair. Each drawn block has its own configuration of
   kind analog (`signoff/ota.toml`, `signoff/cap_array.toml`) with DRC, LVS and one row on the block alone,
   and every bench of `signoff/metmdac.toml` simulates both blocks extracted (capacitance only).
   `tools/layout_png.py` draws `doc/ota.png` and `doc/cap_array.png`.
@@ -131,6 +133,6 @@ nearly all independent ngspice runs of one thread each.
   (`bench_step_guide` in `benches/harness.sp`), because a long step across one of the internal edges there
   stops the run.
 - `sweeps/metmdac_sweeps.toml` holds the benches and corners that run outside CI (the solver sweep and the
-  crossings), so that `signoff run` on `signoff/` never sees them.
+  crossings), so that `signoff run` on `signoff/` never sees them. `doc/crossings.md` records the crossings.
 - `doc/design_review.rst` lists the findings of the plan's reviews and the run that covers each.
   `doc/design_notes.md` keeps the design failures met on the way.

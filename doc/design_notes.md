@@ -91,12 +91,24 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   harness), so each of these edges is crossed in short steps, and uses KLU, which took 5% less. The first
   version covered the falling edges only, and a whole-stage run at ss_cold then stopped at 3.407 us, 5.9 ns
   after a rising clk edge, where hold ends and track starts. The ``solver-sweep`` target runs ``stage_hold``
-  over 20 levels across the range and +130 to +140 mV in 0.5 mV steps at each corner. With the breakpoints
-  after both clk edges it was run only at ss_cold, and stopped by hand after 8 levels (-0.395 to -0.09 V) to
-  leave the machine to a whole CI run: all 8 finished, each with its code right and its residue within
-  0.4 mV of 4 vin - k vref, in 275 to 315 s of one thread on a loaded machine. The other 33 levels at
-  ss_cold and the whole sweep at tt and ff_hot are not run yet, so the remedy rests on that and on every
-  corner and Monte Carlo sample of the CI run finishing.
+  over 20 levels across the range and +130 to +140 mV in 0.5 mV steps at each corner. With the breakpoints it
+  ran only 8 levels at ss_cold (all finished) before they were replaced by the step guide below.
+- **The breakpoints doubled the points of a cycle.** After each breakpoint ngspice restarts the step at a
+  tenth of the spacing to the next one and drops to first order, so a 0.25 ns mark cost four to six points.
+  In a held-input run at tt (1.2 us) the marked windows took 564 of 816 points a cycle, and the run took
+  236 s. A 1 GHz ripple on an RC node in the bench, gated on over the same windows, bounds the step there
+  through the truncation-error control without restarting it (``bench_step_guide``), and the ceiling
+  outside the windows is now 2 ns. At ss_cold the same run took 4828 points and 231 s with the marks, and
+  3052 points and 171.5 s with a ripple of 10 mV and the 2 ns ceiling, with the residue unchanged within
+  0.002 mV. With that ripple (a step near 0.2 ns) ``make solver-sweep`` ran on commit ed090f8: all 41
+  levels finished at tt and at ss_cold, and 39 at ff_hot. The runs at +137 and +137.5 mV stopped at 504 ns
+  and 1114 ns, 3.3 and 12.8 ns after a falling clk edge, inside the window, where phi2 rises and where dl
+  comes. Every finished run had its code right and its residue within 0.39 mV of 4 vin - k vref. A ripple
+  of 30 mV (a step near 0.12 ns) lets both stopping runs finish, in 187 s each, and is the bench's setting.
+  The sweep was not run again with it, so the remedy at 30 mV rests on those two runs and on the CI run.
+  A held-input run of 1.2 us (six cycles) took 160 to 207 s of one thread at tt, 167 to 222 s at ss_cold
+  and 171 to 236 s at ff_hot, with six sweep runs and up to four other runs in parallel on 8 cores, about
+  30 to 37 s a cycle.
 - **Stage runs cost 50 s per cycle** with gear at reltol 1e-4 and a 0.2 ns step ceiling. A 1 ns ceiling and
   reltol 1e-3 move residues by under 0.05 mV on the same conversions and halve the cost; trapezoidal
   integration was faster still but stopped more often, so gear is kept.
