@@ -203,6 +203,7 @@ such items stand in ``signoff/pending``.
      - CI met its time only because most corner runs stopped early.
      - Serious
      - Stage, wake and Monte Carlo budgets in cycles (25, 19.3 and 15 or 16 a sample), the Monte Carlo
-       search bounded from one conversion either side of each threshold.
+       search bounded from one conversion either side of each threshold, and a step guide in place of the
+       breakpoints, which took two thirds of the points of a cycle.
      - The CPU and wall time of the CI run, recorded in the README.
 
