@@ -214,9 +214,10 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   rppd and MIM of the dl RC, so it follows the passive corner more than the devices. The rppd is now 130 um
   instead of 140 um, which centres the spread in its window: 8.52 ns at ss_bcs, 13.47 ns at ff_wcs, and 9.44
   to 11.54 ns over the three corners (``signoff sim sweeps/metmdac_sweeps.toml clockgen`` at five corners).
-- **The first conversion at ss_cold misses by 0.01 mV.** On commit ed090f8 the ``stage`` bench at ss_cold
-  reads -1.610 mV on its first conversion (-400 mV, 300 ns after enable, before ready), against 1.6 mV. Every
-  later conversion is within 0.50 mV. The same conversion reads -1.598 mV in the CI run of ca00019 and
+- **The first conversion at ss_cold sits just over its limit.** On commit ed090f8 the ``stage`` bench at
+  ss_cold reads -1.610 mV on its first conversion (-400 mV, 300 ns after enable, before ready), against
+  1.6 mV, and -1.602 mV with the step guide at 30 mV (CI run of 1c11be6). Every later conversion is within
+  0.50 mV. The same conversion reads -1.598 mV in the CI run of ca00019 and
   -1.578 mV with the booster zero alone, so it has sat on the limit since the core was drawn. Reproduced in
   four conversions (the bench cut to 1 us), the output common mode at the end of the first hold is 644 mV
   against 550 mV, and the error halves each cycle (603, 579 and 566 mV), as the CMFB's refresh capacitors
