@@ -22,36 +22,39 @@ around a gain-boosted folded-cascode OTA. It runs from one 1.08 to 1.32 V supply
 
 ## Results
 
-The figures below come from one run of `.ci/run` (`make test`) on a clean clone of commit ca00019, on
+The figures below come from one run of `.ci/run` (`make test`) on a clean clone of commit 1c11be6, on
 2026-12-21, the run that the open items in `signoff/pending` were checked against. The OTA and the capacitor
-array are simulated from their extracted layouts (capacitance only) in every bench; every other leaf is its schematic with estimated wire loads. The verdict
-of `signoff/metmdac.toml` is SIGNOFF OPEN, and `signoff/ota.toml` and `signoff/cap_array.toml` end SIGNOFF
-PASS.
+array are simulated from their extracted layouts (capacitance only) in every bench; every other leaf is its
+schematic with estimated wire loads. The verdict of `signoff/metmdac.toml` is SIGNOFF OPEN, and
+`signoff/ota.toml` and `signoff/cap_array.toml` end SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Conversions with a wrong bit or a residue error over 1.6 mV (24 conversions) | 0 | 0 | 0 | 0 |
-| Residue error at end of hold | 1.6 mV | 0.386 mV | 1.598 mV | 0.484 mV |
-| Active power at 5 MS/s | 1.2 mW | 0.330 mW | | |
-| Differential loop phase margin, hold | 60 deg | 81.2 deg | 82.4 deg | 79.6 deg |
-| Common-mode loop phase margin, worse of hold and track | 60 deg | 76.0 deg | 73.3 deg | 75.3 deg |
-| Worst booster phase margin | 60 deg | 61.6 deg | 60.0 deg | 62.4 deg |
-| Input-referred noise, .noise plus kT/C (an estimate) | 150 uV | 109.7 uV | 97.8 uV | 125.4 uV |
+| Conversions with a wrong bit or a residue error over 1.6 mV (24 conversions) | 0 | 0 | 1 | 0 |
+| Residue error at end of hold | 1.6 mV | 0.287 mV | 1.602 mV | 0.387 mV |
+| Active power at 5 MS/s | 1.2 mW | 0.331 mW | | |
+| Differential loop phase margin, hold | 60 deg | 82.1 deg | 83.4 deg | 80.5 deg |
+| Common-mode loop phase margin, worse of hold and track | 60 deg | 74.7 deg | 73.7 deg | 75.7 deg |
+| Worst booster phase margin | 60 deg | 72.8 deg | 73.0 deg | 71.6 deg |
+| Input-referred noise, .noise plus kT/C (an estimate) | 150 uV | 109.7 uV | 97.9 uV | 125.0 uV |
 | Ready after enable, from the DC power-down state | 2 us | 1.590 us | 1.590 us | 1.590 us |
-| First residue after ready | 1.6 mV | 0.275 mV | 0.265 mV | 0.282 mV |
+| First residue after ready | 1.6 mV | 0.213 mV | 0.205 mV | 0.194 mV |
 | Power-down current, bias and clocks off | 5 uA | | | 1.12 uA |
-| Monte Carlo, largest residue bound of 20 samples | 400 mV | | 387.6 mV, 20 of 20 within | |
-| Largest residue, full-scale sine at 2.27 MHz, 11 conversions | 400 mV | 386.95 mV | 388.71 mV | 386.55 mV |
+| Monte Carlo, largest residue bound of 20 samples | 400 mV | | 390.8 mV, 20 of 20 within | |
+| Largest residue, full-scale sine at 2.27 MHz, 11 conversions | 400 mV | 387.07 mV | 388.82 mV | 386.67 mV |
 | Sampling skew, comparator input against the MDAC array | 1 ns | 0.72 ns | 0.44 ns | 0.48 ns |
-| Supply ramp: first residue error after ready | 1.6 mV | 0.276 mV | 0.266 mV | 0.283 mV |
-| Comparator offset sigma, 20 samples | 8.3 mV | | 6.88 mV | |
-| OTA unity-gain frequency into 1.2 pF, extracted | 90 MHz | 95.1 MHz | 94.5 MHz | 95.8 MHz |
+| Phase runt when clk stops, low and high | 0.1 V | 0.014 V | 0.016 V | 0.012 V |
+| Supply ramp: first residue error after ready | 1.6 mV | 0.214 mV | 0.205 mV | 0.195 mV |
+| Wrong comparator decisions at 1 and 10 mV from a threshold | 0 | 2 | 4 | 2 |
+| Comparator offset sigma, 20 samples | 8.3 mV | | 7.04 mV | |
+| OTA unity-gain frequency into 1.2 pF, extracted | 90 MHz | 100.6 MHz | 100.6 MHz | 100.8 MHz |
 | Capacitor array feedback-to-total ratio against 2/8, extracted | 0.05% | 0.0011% | 0.0010% | 0.0012% |
 
-The residue error at ss_cold comes from the first conversion after wake-up, at -400 mV, and is 0.45 mV or
-less on every other conversion. Every other project row is met at every corner except those listed in
-`signoff/pending`: the comparators' wrong decisions at 1 mV from a threshold (3, 4 and 2) and the runt on a
-phase when clk stops at ss_cold (0.17 V against 0.1 V).
+Two rows miss and are listed in `signoff/pending`. The comparators decide wrongly at 1 mV from a threshold
+(2, 4 and 2). At ss_cold the stage's first conversion, 300 ns after enable and before ready, reads 1.602 mV
+against 1.6 mV, because the output common mode has not settled yet; every later conversion is within
+0.50 mV. Every other row is met at every corner. `doc/crossings.md` has the blocks' benches at the crossings
+of supply, temperature and passives.
 
 As simulated, the macro has 1234 transistors (the extracted OTA's counted finger by finger), 87 MIM
 capacitors, 43 rppd resistors and 1155 other capacitors (wire loads and extracted parasitics). The extracted
@@ -60,11 +63,14 @@ wiring), and the extracted array 36 MIM capacitors and 90 parasitic capacitors (
 run of six cycles (`make solver-sweep` on commit ed090f8) took 160 to 207 s of one thread at tt, 167 to 222 s
 at ss_cold and 171 to 236 s at ff_hot on a loaded 8-core machine, about 30 to 37 s a cycle.
 
-`.ci/run` on a clean clone of this commit, with an empty HOME and on 8 cores, took 4567 s of wall time
-(76 minutes) and 25615 s of CPU (427 CPU-minutes, user and system, measured with `time`). That is over the
-project's budget of 60 minutes and 300 CPU-minutes, and within the 120 minutes that CI allows. The 20
-Monte Carlo samples take about two thirds of it, and the planted fault's stage run at tt adds 19 minutes
-of wall time at the end. A machine with fewer cores takes proportionally longer.
+`.ci/run` on a clean clone of commit 1c11be6, with an empty HOME and on 8 cores, took 4089 s of wall time
+(68 minutes) and 23808 s of CPU (397 CPU-minutes, user and system, measured with `time`). That is over the
+project's budget of 60 minutes and 300 CPU-minutes, and within the 120 minutes that CI allows. The step guide
+took about a quarter off a held-input stage run, but the whole run fell by only 7%, with the comparator
+filter, the clock generator's parking latch and the larger ripple added since. Their shares were not
+measured apart. The 20 Monte Carlo samples take
+about two thirds of the CPU, and the planted fault's stage run at tt adds 16 minutes of wall time at the
+end. A machine with fewer cores takes proportionally longer.
 
 ## Use
 

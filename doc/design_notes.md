@@ -162,9 +162,12 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   running, power-down and wake with clk stopped high, power-down before ready and wake with clk stopped
   low), in 19.3 cycles.
 - **CI runs over its budget.** With every corner and Monte Carlo sample finishing, the extracted core and
-  the breakpoints, ``.ci/run`` took 427 CPU-minutes and 76 minutes of wall time on 8 cores, against 300 and
-  60. A stage cycle costs about 50 s of one thread on a loaded machine, against the 22 s that the plan
-  assumed for the first circuit. The Monte Carlo (20 samples of 15 or 16 cycles) is two thirds of it.
+  the breakpoints, ``.ci/run`` took 427 CPU-minutes and 76 minutes of wall time on 8 cores (ca00019), against
+  300 and 60. The step guide cut a held-input stage run by about a quarter, but with the comparator's tap
+  filter, the clock generator's parking latch and the 30 mV ripple the CI run of 1c11be6 still took
+  397 CPU-minutes and 68 minutes. The Monte Carlo (20 samples of 15 or 16 cycles) is two thirds of the CPU,
+  and the planted fault's stage run at tt adds 16 minutes of wall time after the rows. The shares of the
+  filter, the latch and the ripple were not measured apart.
 
 ## Core layout and the new benches
 
