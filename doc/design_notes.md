@@ -185,7 +185,9 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   at tt, and ff_wcs, which missed at 85.9 MHz, now reads 91.4 MHz. The resistors sit beside the input pair,
   inside the old outline. Magic writes no EXTBlock for an rppd that it draws, so the layout script adds it to
   the resistor cell's own GDS and reads that cell back with ``gds readonly true``. The generator's snake
-  option stops with "Empty stack", so the three segments are joined on Metal2.
+  option stops with "Empty stack", so the three segments are joined on Metal2. The EXTBlock step is a
+  small GDS record editor inside ``layout/ota.tcl``, which is more machinery than a layout script should
+  carry; a simpler route has not been found yet.
 - **Floating slivers at the booster resistors.** The extracted OTA has six floating nets, one at the lower
   end of each rppd segment, with about 1.2 fF to vss and 60 aF to the booster gates. LVS matches and the
   series chains are whole. Their cause in the drawn resistor cell was not traced, and they are left as they are.
