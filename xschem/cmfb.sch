@@ -224,7 +224,7 @@ T {dummy; most of the switch charge goes to the larger cmc side} 2660 360 0 0 0.
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=Mpreop
 model=sg13_lv_nmos
 spiceprefix=X
-w=2u
+w=8u
 l=0.5u
 ng=1
 m=1}
@@ -232,11 +232,11 @@ C {lab_pin.sym} 20 450 0 0 {name=l18_0 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 480 0 1 {name=l18_1 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 20 510 0 0 {name=l18_2 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 20 480 0 0 {name=l18_3 sig_type=std_logic lab=vss}
-T {holds the output against the load imbalance} 60 520 0 0 0.2 0.2 {layer=8}
+T {holds the output near vcm against the amplifier while the bias starts (2u/4u left it 116 mV high at ss_cold)} 60 520 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 480 0 0 {name=Mpreopb
 model=sg13_lv_pmos
 spiceprefix=X
-w=4u
+w=16u
 l=0.5u
 ng=1
 m=1}
@@ -244,11 +244,11 @@ C {lab_pin.sym} 540 510 0 0 {name=l19_0 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 500 480 0 1 {name=l19_1 sig_type=std_logic lab=preb}
 C {lab_pin.sym} 540 450 0 0 {name=l19_2 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 540 480 0 0 {name=l19_3 sig_type=std_logic lab=vdd}
-T {holds the output against the load imbalance} 580 520 0 0 0.2 0.2 {layer=8}
+T {holds the output near vcm against the amplifier while the bias starts (2u/4u left it 116 mV high at ss_cold)} 580 520 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 480 0 0 {name=Mpreon
 model=sg13_lv_nmos
 spiceprefix=X
-w=2u
+w=8u
 l=0.5u
 ng=1
 m=1}
@@ -256,11 +256,11 @@ C {lab_pin.sym} 1060 450 0 0 {name=l20_0 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1020 480 0 1 {name=l20_1 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 1060 510 0 0 {name=l20_2 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1060 480 0 0 {name=l20_3 sig_type=std_logic lab=vss}
-T {holds the output against the load imbalance} 1100 520 0 0 0.2 0.2 {layer=8}
+T {holds the output near vcm against the amplifier while the bias starts (2u/4u left it 116 mV high at ss_cold)} 1100 520 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 480 0 0 {name=Mpreonb
 model=sg13_lv_pmos
 spiceprefix=X
-w=4u
+w=16u
 l=0.5u
 ng=1
 m=1}
@@ -268,7 +268,7 @@ C {lab_pin.sym} 1580 510 0 0 {name=l21_0 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1540 480 0 1 {name=l21_1 sig_type=std_logic lab=preb}
 C {lab_pin.sym} 1580 450 0 0 {name=l21_2 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1580 480 0 0 {name=l21_3 sig_type=std_logic lab=vdd}
-T {holds the output against the load imbalance} 1620 520 0 0 0.2 0.2 {layer=8}
+T {holds the output near vcm against the amplifier while the bias starts (2u/4u left it 116 mV high at ss_cold)} 1620 520 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 480 0 0 {name=Mprec
 model=sg13_lv_nmos
 spiceprefix=X

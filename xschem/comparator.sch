@@ -921,3 +921,15 @@ m=1}
 C {lab_pin.sym} 2080 2210 0 0 {name=l88_0 sig_type=std_logic lab=thnl}
 C {lab_pin.sym} 2080 2270 0 0 {name=l88_1 sig_type=std_logic lab=vss}
 T {0.5 pF, 25 times the plate in series with the gate} 2140 2280 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 0 2400 0 0 {name=Ccw_thpl
+value=2f
+m=1}
+C {lab_pin.sym} 0 2370 0 0 {name=l89_0 sig_type=std_logic lab=thpl}
+C {lab_pin.sym} 0 2430 0 0 {name=l89_1 sig_type=std_logic lab=vss}
+T {filter node, route from Rfp to Cfp and the input switch} 60 2440 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 520 2400 0 0 {name=Ccw_thnl
+value=2f
+m=1}
+C {lab_pin.sym} 520 2370 0 0 {name=l90_0 sig_type=std_logic lab=thnl}
+C {lab_pin.sym} 520 2430 0 0 {name=l90_1 sig_type=std_logic lab=vss}
+T {filter node, route from Rfn to Cfn and the input switch} 580 2440 0 0 0.2 0.2 {layer=8}
