@@ -168,6 +168,22 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   397 CPU-minutes and 68 minutes. The Monte Carlo (20 samples of 15 or 16 cycles) is two thirds of the CPU,
   and the planted fault's stage run at tt adds 16 minutes of wall time after the rows. The shares of the
   filter, the latch and the ripple were not measured apart.
+- **What a stage cycle costs.** ``rusage`` on the short reproduction at ss_cold (two cycles) gives 90% of
+  the transient time to loading the devices, with 3.5 Newton iterations a time point and 26% of the time
+  points rejected. The stage has 1234 transistors (270 of them in the sequencer's standard cells), and the
+  bench adds about 60. Two cheaper settings were measured on the five-conversion reproduction at ss_cold. A
+  4 ns ceiling outside the guide windows took 9% less time and an 8 ns ceiling 10% less, but they moved the
+  first conversion by 0.21 and 0.05 mV, so the ceiling stays at 2 ns. A thinner ripple is ruled out by the
+  solver sweep, where a ripple of 10 mV still let two runs stop. The ripple itself costs 30% more Newton
+  iterations than the same two cycles without it (4036 against 3114), most of them in rejected points,
+  because the truncation-error estimate of one sine swings with its phase. A second node driven in
+  quadrature cut the rejected points from 310 to 184 and the iterations by 10%. That change was not made,
+  because it would need the whole solver sweep again. The Monte Carlo search needs its 14
+  conversions, because each threshold must be bracketed within 40 mV on both sides and the plus and minus
+  0.395 V conversions stay. At about 37 s a cycle the Monte Carlo alone is then near 12000 s and the other
+  stage-level runs near 9000 s, so the CI run cannot come under 300 CPU-minutes at this cost per cycle.
+  In the CI run of 1c11be6 the rows took 51 minutes of wall time and the planted fault, which runs alone
+  after them, 16.5 minutes.
 
 ## Core layout and the new benches
 
@@ -219,19 +235,18 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   rppd and MIM of the dl RC, so it follows the passive corner more than the devices. The rppd is now 130 um
   instead of 140 um, which centres the spread in its window: 8.52 ns at ss_bcs, 13.47 ns at ff_wcs, and 9.44
   to 11.54 ns over the three corners (``signoff sim sweeps/metmdac_sweeps.toml clockgen`` at five corners).
-- **The first conversion at ss_cold sits just over its limit.** On commit ed090f8 the ``stage`` bench at
-  ss_cold reads -1.610 mV on its first conversion (-400 mV, 300 ns after enable, before ready), against
-  1.6 mV, and -1.602 mV with the step guide at 30 mV (CI run of 1c11be6). Every later conversion is within
-  0.50 mV. The same conversion reads -1.598 mV in the CI run of ca00019 and
-  -1.578 mV with the booster zero alone, so it has sat on the limit since the core was drawn. Reproduced in
-  four conversions (the bench cut to 1 us), the output common mode at the end of the first hold is 644 mV
-  against 550 mV, and the error halves each cycle (603, 579 and 566 mV), as the CMFB's refresh capacitors
-  equal its sense capacitors. With the clock started 1 us after enable the first conversion reads +0.575 mV
-  and a common mode of 537 mV, so the stage is converting before its bias and common-mode loop have settled.
-  vx recovers slowly from the first track, which pulls it from 0.21 to 0.39 V (0.305 V at 1 us), so four
-  variants of the vx source were tried in the short run: the source and resistor two and three times
-  stiffer (-1.720 and -1.822 mV), twice the decoupling capacitor (-2.175 mV), and half the current into
-  twice the resistance (-1.709 mV). Each was worse, and the source is unchanged. The start-up of the
-  common-mode loop (its preset values, and the summing nodes' level before the first track) is the next
-  place to look. function and residue_error stay listed at ss_cold.
+- **The first conversion at ss_cold sat just over its limit.** On commit ed090f8 the ``stage`` bench at
+  ss_cold read -1.610 mV on its first conversion (-400 mV, 300 ns after enable, before ready), against
+  1.6 mV, and the CI run of 1c11be6 read -1.602 mV. Every later conversion was within 0.50 mV. Reproduced in
+  five conversions (the bench cut to 1005 ns), the output common mode at the end of the first hold was
+  646 mV against 550 mV, and the error halved each cycle, as the CMFB's refresh capacitors equal its sense
+  capacitors. Four variants of the vx source were tried first and each was worse (-1.709 to -2.175 mV). The
+  cause was the preset. At ss_cold the 2u NMOS and 4u PMOS that hold the outputs at vcm see only 0.53 V of
+  drive, and while the bias started they let the amplifier pull the output common mode to 666 mV. The sense
+  capacitors were therefore preset 116 mV off when the first track began. With 8u/16u switches the output
+  sits at 569 mV during the preset and the same first conversion reads -0.317 mV (6u/12u -0.371 mV,
+  32u/32u -0.206 mV, and 2u/4u at L = 0.13 um -2.082 mV, which is worse). The rest of the error comes from
+  the first track, which lifts vx from 0.21 to 0.41 V and the output common mode briefly to 1.04 V. The
+  switches stay at L = 0.5 um to keep their leakage low in hold. With them, ``signoff sim signoff/metmdac.toml
+  stage`` on commit 5958683 reads 0 misses and 0.352, 0.317 and 0.431 mV at tt, ss_cold and ff_hot.
 
