@@ -105,7 +105,9 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   and 1114 ns, 3.3 and 12.8 ns after a falling clk edge, inside the window, where phi2 rises and where dl
   comes. Every finished run had its code right and its residue within 0.39 mV of 4 vin - k vref. A ripple
   of 30 mV (a step near 0.12 ns) lets both stopping runs finish, in 187 s each, and is the bench's setting.
-  The sweep was not run again with it, so the remedy at 30 mV rests on those two runs and on the CI run.
+  With it, ``make solver-sweep`` on commit 5958683 finished all 41 levels at tt, ss_cold and ff_hot (123
+  runs). Every code was right and every residue within 0.32 mV of 4 vin - k vref. A run of six cycles took
+  150 to 376 s of one thread, with six sweep runs and up to five other runs sharing the 8 cores.
   A held-input run of 1.2 us (six cycles) took 160 to 207 s of one thread at tt, 167 to 222 s at ss_cold
   and 171 to 236 s at ff_hot, with six sweep runs and up to four other runs in parallel on 8 cores, about
   30 to 37 s a cycle.
