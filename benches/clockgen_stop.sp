@@ -44,35 +44,63 @@ Cph2ao ph2ao 0 100f
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) v(run) v(phi1) v(phi1a) v(phi2) v(phi2a) v(clkc) v(dl) v(ph2o) v(ph2ao)
+save v(vdd) v(run) v(phi1) v(phi1a) v(phi1ab) v(phi2) v(phi2a) v(clkc) v(dl) v(ph2o) v(ph2ao)
 tran 0.2n 5910n
 let supply = vecmax(v(vdd))
 
 * RUNT PULSES
-* After run has fallen a phase may finish falling but must not rise again before
-* run returns. Each window starts 0.7 ns after run falls. phi1a is left out
-* because it is parked high.
+* Each window starts at the run edge. A phase may finish a pulse that it had
+* begun, but must not stop partway or rise again before run returns. After a
+* finished pulse, the rise is taken once the phase has come within 20 mV of its
+* parked level, and the parked rows bound how late the pulse ends. Levels are
+* taken from the parked level, so phi1a counts its dip below the supply.
+foreach node phi1 phi1ab phi2 phi2a clkc dl ph2o ph2ao
+  let level_{$node} = v({$node})
+end
+let level_phi1a = supply - v(phi1a)
+
+let falls = vector(10) * 201n + 110.5n
 let runt_low = 0
-foreach start 111.2n 312.2n 513.2n 714.2n 915.2n 1116.2n 1317.2n 1518.2n 1719.2n 1920.2n
-  let inside = (time ge $start) * (time le $start + 85n)
-  foreach node phi1 phi2 phi2a clkc dl ph2o ph2ao
-    let before = vecmax(v({$node}) * (time ge $start - 0.7n) * (time le $start))
-    let rise = vecmax(v({$node}) * inside) - before
+foreach index 0 1 2 3 4 5 6 7 8 9
+  let start = falls[$index]
+  let inside = (time ge start) * (time le start + 85n)
+  let before = (time ge start - 0.7n) * (time le start)
+  foreach node phi1 phi1a phi1ab phi2 phi2a clkc dl ph2o ph2ao
+    let level = level_{$node}
+    let top = vecmax(level * inside)
+    let rise = top - vecmax(level * before)
+    if top > supply - 0.1
+      let done = vecmax(time * inside * (level gt supply - 0.1))
+      let parked = inside * (time gt done) * (level lt 0.02)
+      let back = vecmin(time * parked + (1 - parked))
+      let rise = vecmax(level * inside * (time gt back))
+    end
     if rise > runt_low
-      echo "rises after run low, clk low: $start {$node} $&rise"
+      echo "rises after run low, clk low: $&start {$node} $&rise"
       let runt_low = rise
     end
   end
 end
 echo "clk_low_runt_v = $&runt_low"
+
+let falls = vector(10) * 401n + 2210.5n
 let runt_high = 0
-foreach start 2211.2n 2612.2n 3013.2n 3414.2n 3815.2n 4216.2n 4617.2n 5018.2n 5419.2n 5820.2n
-  let inside = (time ge $start) * (time le $start + 85n)
-  foreach node phi1 phi2 phi2a clkc dl ph2o ph2ao
-    let before = vecmax(v({$node}) * (time ge $start - 0.7n) * (time le $start))
-    let rise = vecmax(v({$node}) * inside) - before
+foreach index 0 1 2 3 4 5 6 7 8 9
+  let start = falls[$index]
+  let inside = (time ge start) * (time le start + 85n)
+  let before = (time ge start - 0.7n) * (time le start)
+  foreach node phi1 phi1a phi1ab phi2 phi2a clkc dl ph2o ph2ao
+    let level = level_{$node}
+    let top = vecmax(level * inside)
+    let rise = top - vecmax(level * before)
+    if top > supply - 0.1
+      let done = vecmax(time * inside * (level gt supply - 0.1))
+      let parked = inside * (time gt done) * (level lt 0.02)
+      let back = vecmin(time * parked + (1 - parked))
+      let rise = vecmax(level * inside * (time gt back))
+    end
     if rise > runt_high
-      echo "rises after run low, clk high: $start {$node} $&rise"
+      echo "rises after run low, clk high: $&start {$node} $&rise"
       let runt_high = rise
     end
   end
@@ -87,7 +115,7 @@ let park = 0
 foreach index 0 1 2 3 4 5 6 7 8 9
   let fall = falls[$index]
   let inside = (time ge fall) * (time le fall + 85n)
-  foreach node phi1 phi2 phi2a clkc dl ph2o ph2ao
+  foreach node phi1 phi1ab phi2 phi2a clkc dl ph2o ph2ao
     let last = vecmax(time * inside * (abs(v({$node})) gt 0.1)) - fall
     if last > park
       echo "off its parked level, clk low: {$node} until $&last s after run falls at $&fall s"
@@ -108,7 +136,7 @@ let park = 0
 foreach index 0 1 2 3 4 5 6 7 8 9
   let fall = falls[$index]
   let inside = (time ge fall) * (time le fall + 85n)
-  foreach node phi1 phi2 phi2a clkc dl ph2o ph2ao
+  foreach node phi1 phi1ab phi2 phi2a clkc dl ph2o ph2ao
     let last = vecmax(time * inside * (abs(v({$node})) gt 0.1)) - fall
     if last > park
       echo "off its parked level, clk high: {$node} until $&last s after run falls at $&fall s"
