@@ -107,7 +107,9 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   of 30 mV (a step near 0.12 ns) lets both stopping runs finish, in 187 s each, and is the bench's setting.
   With it, ``make solver-sweep`` on commit 5958683 finished all 41 levels at tt, ss_cold and ff_hot (123
   runs). Every code was right and every residue within 0.32 mV of 4 vin - k vref. A run of six cycles took
-  150 to 376 s of one thread, with six sweep runs and up to five other runs sharing the 8 cores.
+  150 to 376 s of one thread, with six sweep runs and up to five other runs sharing the 8 cores. The clock
+  generator changed after that commit (phi1a falls two gates later and a begun hold is kept, below), and the
+  sweep has not been run on the new one.
   A held-input run of 1.2 us (six cycles) took 160 to 207 s of one thread at tt, 167 to 222 s at ss_cold
   and 171 to 236 s at ff_hot, with six sweep runs and up to four other runs in parallel on 8 cores, about
   30 to 37 s a cycle.
@@ -225,10 +227,22 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   and it cannot start one that has not. The same sweep, with run falling 0.25 to 20 ns after a falling clk
   edge and 0.25 to 10 ns after a rising one, now reads at most 0.039 V at ss_cold, and every phase parks
   within 2.53 ns. Driving ph2o and ph2ao from the complement predrivers instead put them two stages late, and
-  a kept phase then reached ph2ao after the bench's 0.7 ns. Two faults remain and are listed: near the
-  latch's decision point a phase can still show a bump inside those 0.7 ns (0.15 V on ph2ao at ff_hot), and
-  phi1a and phi1ab still take run directly, so run falling within 0.75 ns after a falling clk edge can cut
-  phi1ab or dip phi1a. The bench measures neither.
+  a kept phase then reached ph2ao after the bench's 0.7 ns.
+- **A phase could still be cut when run fell, on phi1a, phi2a and ph2ao.** phi1a and phi1ab took run directly,
+  so run falling just after a falling clk edge turned them back halfway. A 0.25 ns sweep of the run edge read
+  1.07 V on phi1ab at tt and a dip of phi1a to 0.10 V at ss_cold. phi2a and ph2ao had latches, but their
+  input is hold, which run cuts through the hold request, so a hold that began just before run fell ended two
+  gates later and left 0.16 V on ph2ao at ff_hot, 0.3 ns after run fell. The hold request now stays asserted
+  once hold has begun, until the advance RC node falls, so a begun hold always finishes as a pulse about one
+  advance long, and phi2a and ph2ao follow hold through plain inverters. phi1ab's predriver latches like the
+  others and keeps a begun phase until trackd falls, and phi1a is a NOR of track and that predriver, so the
+  pair parks together. phi1a now falls two gates later, and its advance is 0.63 to 0.94 ns. The same sweep
+  at tt, ss_cold and ff_hot reads under 10 mV on all four, and every phase parks within 2.61 ns.
+  ``clockgen_stop`` now judges phi1a and phi1ab and starts its windows at the run edge, where a pulse that a
+  phase finishes counts only by what follows it. It reads 0.96 V at ss_cold on the previous schematic. The
+  kept hold moves the phi2 and ph2o latches' race with run to the run edge (0.22 V on ph2o at tt), and the
+  clkc and dl latches keep the race they had (0.30 V on clkc at tt, inside a window of about 50 ps). That
+  fault stays listed.
 
 ## Crossings
 
