@@ -22,7 +22,7 @@ around a gain-boosted folded-cascode OTA. It runs from one 1.08 to 1.32 V supply
 
 ## Results
 
-The figures below come from one run of `.ci/run` (`make test`) on a clean clone of commit 1c11be6, on
+The figures below come from one run of `.ci/run` (`make test`) on a clean clone of commit 76c3f37, on
 2026-12-21, the run that the open items in `signoff/pending` were checked against. The OTA and the capacitor
 array are simulated from their extracted layouts (capacitance only) in every bench; every other leaf is its
 schematic with estimated wire loads. The verdict of `signoff/metmdac.toml` is SIGNOFF OPEN, and
@@ -30,47 +30,44 @@ schematic with estimated wire loads. The verdict of `signoff/metmdac.toml` is SI
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Conversions with a wrong bit or a residue error over 1.6 mV (24 conversions) | 0 | 0 | 1 | 0 |
-| Residue error at end of hold | 1.6 mV | 0.287 mV | 1.602 mV | 0.387 mV |
+| Conversions with a wrong bit or a residue error over 1.6 mV (24 conversions) | 0 | 0 | 0 | 0 |
+| Residue error at end of hold | 1.6 mV | 0.372 mV | 0.264 mV | 0.461 mV |
 | Active power at 5 MS/s | 1.2 mW | 0.331 mW | | |
-| Differential loop phase margin, hold | 60 deg | 82.1 deg | 83.4 deg | 80.5 deg |
-| Common-mode loop phase margin, worse of hold and track | 60 deg | 74.7 deg | 73.7 deg | 75.7 deg |
+| Differential loop phase margin, hold | 60 deg | 82.1 deg | 83.5 deg | 80.6 deg |
+| Common-mode loop phase margin, worse of hold and track | 60 deg | 75.0 deg | 74.2 deg | 75.7 deg |
 | Worst booster phase margin | 60 deg | 72.8 deg | 73.0 deg | 71.6 deg |
-| Input-referred noise, .noise plus kT/C (an estimate) | 150 uV | 109.7 uV | 97.9 uV | 125.0 uV |
+| Input-referred noise, .noise plus kT/C (an estimate) | 150 uV | 109.3 uV | 97.7 uV | 124.6 uV |
 | Ready after enable, from the DC power-down state | 2 us | 1.590 us | 1.590 us | 1.590 us |
-| First residue after ready | 1.6 mV | 0.213 mV | 0.205 mV | 0.194 mV |
-| Power-down current, bias and clocks off | 5 uA | | | 1.12 uA |
-| Monte Carlo, largest residue bound of 20 samples | 400 mV | | 390.8 mV, 20 of 20 within | |
-| Largest residue, full-scale sine at 2.27 MHz, 11 conversions | 400 mV | 387.07 mV | 388.82 mV | 386.67 mV |
+| First residue after ready | 1.6 mV | 0.169 mV | 0.213 mV | 0.111 mV |
+| Power-down current, bias and clocks off | 5 uA | | | 1.13 uA |
+| Monte Carlo, largest residue bound of 20 samples | 400 mV | | 389.4 mV, 20 of 20 within | |
+| Largest residue, full-scale sine at 2.27 MHz, 11 conversions | 400 mV | 386.38 mV | 387.70 mV | 386.16 mV |
 | Sampling skew, comparator input against the MDAC array | 1 ns | 0.72 ns | 0.44 ns | 0.48 ns |
-| Phase runt when clk stops, low and high | 0.1 V | 0.014 V | 0.016 V | 0.012 V |
-| Supply ramp: first residue error after ready | 1.6 mV | 0.214 mV | 0.205 mV | 0.195 mV |
+| Phase runt or dip of phi1a from the run edge, clk stopped low and high | 0.1 V | 0.016 V | 0.016 V | 0.015 V |
+| Supply ramp: first residue error after ready | 1.6 mV | 0.170 mV | 0.212 mV | 0.113 mV |
 | Wrong comparator decisions at 1 and 10 mV from a threshold | 0 | 2 | 4 | 2 |
-| Comparator offset sigma, 20 samples | 8.3 mV | | 7.04 mV | |
-| OTA unity-gain frequency into 1.2 pF, extracted | 90 MHz | 100.6 MHz | 100.6 MHz | 100.8 MHz |
+| Comparator offset sigma, 20 samples | 8.3 mV | | 6.92 mV | |
+| OTA unity-gain frequency into 1.2 pF, extracted | 90 MHz | 99.7 MHz | 99.7 MHz | 99.9 MHz |
 | Capacitor array feedback-to-total ratio against 2/8, extracted | 0.05% | 0.0011% | 0.0010% | 0.0012% |
 
-Two rows miss and are listed in `signoff/pending`. The comparators decide wrongly at 1 mV from a threshold
-(2, 4 and 2). At ss_cold the stage's first conversion, 300 ns after enable and before ready, reads 1.602 mV
-against 1.6 mV, because the output common mode has not settled yet; every later conversion is within
-0.50 mV. Every other row is met at every corner. `doc/crossings.md` has the blocks' benches at the crossings
-of supply, temperature and passives.
+One row misses and is listed in `signoff/pending`: the comparators decide wrongly at 1 mV from a threshold
+(2, 4 and 2). Every other row is met at every corner, and the residue error also meets the stretch row of
+0.1% of full scale (0.8 mV), which gates nothing. `doc/crossings.md` has the blocks' benches at the
+crossings of supply, temperature and passives.
 
-As simulated, the macro has 1234 transistors (the extracted OTA's counted finger by finger), 87 MIM
-capacitors, 43 rppd resistors and 1155 other capacitors (wire loads and extracted parasitics). The extracted
+As simulated, the macro has 1232 transistors (the extracted OTA's counted finger by finger), 87 MIM
+capacitors, 43 rppd resistors and 1166 other capacitors (wire loads and extracted parasitics). The extracted
 OTA has 178 transistor fingers, 4 MIM capacitors, 6 rppd segments and 592 parasitic capacitors (842 fF of
 wiring), and the extracted array 36 MIM capacitors and 90 parasitic capacitors (382 fF). A held-input stage
-run of six cycles (`make solver-sweep` on commit ed090f8) took 160 to 207 s of one thread at tt, 167 to 222 s
-at ss_cold and 171 to 236 s at ff_hot on a loaded 8-core machine, about 30 to 37 s a cycle.
+run of six cycles (`make solver-sweep` on commit 5958683) took 201 to 376 s of one thread at tt, 209 to 238 s
+at ss_cold and 150 to 295 s at ff_hot, with up to eleven runs sharing 8 cores.
 
-`.ci/run` on a clean clone of commit 1c11be6, with an empty HOME and on 8 cores, took 4089 s of wall time
-(68 minutes) and 23808 s of CPU (397 CPU-minutes, user and system, measured with `time`). That is over the
-project's budget of 60 minutes and 300 CPU-minutes, and within the 120 minutes that CI allows. The step guide
-took about a quarter off a held-input stage run, but the whole run fell by only 7%, with the comparator
-filter, the clock generator's parking latch and the larger ripple added since. Their shares were not
-measured apart. The 20 Monte Carlo samples take
-about two thirds of the CPU, and the planted fault's stage run at tt adds 16 minutes of wall time at the
-end. A machine with fewer cores takes proportionally longer.
+`.ci/run` on a clean clone of commit 76c3f37, with an empty HOME and on 8 cores, took 3785 s of wall time
+(63 minutes) and 22371 s of CPU (373 CPU-minutes, user and system, measured with `time`). That is over the
+project's budget of 60 minutes and 300 CPU-minutes, and within the 120 minutes that CI allows. The rows took
+48 minutes and the planted fault's stage run at tt, which runs alone after them, 15 minutes. The 20 Monte
+Carlo samples are about half of the CPU. Loading the transistor models takes 90% of each stage cycle, and the
+design notes give what was measured and tried. A machine with fewer cores takes proportionally longer.
 
 ## Use
 

@@ -187,7 +187,8 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   0.395 V conversions stay. At about 37 s a cycle the Monte Carlo alone is then near 12000 s and the other
   stage-level runs near 9000 s, so the CI run cannot come under 300 CPU-minutes at this cost per cycle.
   In the CI run of 1c11be6 the rows took 51 minutes of wall time and the planted fault, which runs alone
-  after them, 16.5 minutes.
+  after them, 16.5 minutes. The CI run of 76c3f37 took 373 CPU-minutes and 63 minutes, with 48 minutes for
+  the rows and 15 for the fault. The budget stays listed.
 
 ## Core layout and the new benches
 
