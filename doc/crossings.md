@@ -6,32 +6,32 @@ the devices (ss_bcs is slow devices with fast rppd and MIM at 1.08 V and -20 C, 
 slow passives at 1.32 V and 85 C). `make crossings` runs them from `sweeps/metmdac_sweeps.toml`, so CI never
 sees them. The OTA and the capacitor array are extracted, as in every bench.
 
-We ran `make crossings` on commit bc84101. It found the deadline late at ff_wcs, and the clock generator was
-mended (design notes, Crossings). The clockgen and comparator benches then ran again on commit ed090f8 with
-the target's own commands, into `build/sweeps/*_dl`. The loop, ota_gbw and switch_ron benches do not contain
-the clock generator, so their results below hold for ed090f8 too.
+We ran `make crossings` on commit 86c9ea9, whose circuit is that of the CI run of 76c3f37, with the
+OTA's booster zero, the shorter dl resistor, the CMFB preset switches and the clock generator's kept hold in
+place.
 
 ## Results
 
 | Row | Limit | ss_cold 1.32 V | ff_hot 1.08 V | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| Differential loop phase margin | 60 deg | 82.5 deg | 80.8 deg | 81.3 deg | 82.7 deg |
-| Common-mode loop phase margin | 60 deg | 73.3 deg | 76.2 deg | 74.5 deg | 74.1 deg |
+| Differential loop phase margin | 60 deg | 82.6 deg | 80.9 deg | 81.4 deg | 82.8 deg |
+| Common-mode loop phase margin | 60 deg | 73.8 deg | 76.2 deg | 74.7 deg | 74.5 deg |
 | Worst booster phase margin | 60 deg | 72.4 deg | 71.8 deg | 67.0 deg | 74.5 deg |
 | Loop operating point error | 5 mV | 1.27 mV | 1.68 mV | 1.40 mV | 2.26 mV |
-| OTA unity-gain frequency into 1.2 pF | 90 MHz | 100.2 MHz | 99.3 MHz | 112.6 MHz | 91.4 MHz |
+| OTA unity-gain frequency into 1.2 pF | 90 MHz | 99.4 MHz | 98.4 MHz | 111.5 MHz | 90.7 MHz |
 | Top-plate switch time constant | 10 ns | 0.60 ns | 0.96 ns | 1.61 ns | 0.56 ns |
 | Sample switch time constant | 10 ns | 0.07 ns | 0.11 ns | 0.15 ns | 0.08 ns |
 | Reference switch time constant, vrefp | 10 ns | 0.43 ns | 0.17 ns | 0.35 ns | 0.19 ns |
-| Non-overlap, track to hold | 2 ns | 3.90 ns | 2.98 ns | 3.87 ns | 3.62 ns |
-| Non-overlap, hold to track | 2 ns | 3.85 ns | 2.92 ns | 3.81 ns | 3.58 ns |
-| Comparator deadline after phi2 | 8 to 14 ns | 11.11 ns | 9.19 ns | 8.52 ns | 13.47 ns |
+| Non-overlap, track to hold | 2 ns | 3.90 ns | 2.96 ns | 3.87 ns | 3.62 ns |
+| Non-overlap, hold to track | 2 ns | 3.88 ns | 2.95 ns | 3.84 ns | 3.60 ns |
+| Comparator deadline after phi2 | 8 to 14 ns | 11.10 ns | 9.18 ns | 8.51 ns | 13.47 ns |
 | Comparator decision time | 5 ns | 1.71 ns | 2.74 ns | 2.66 ns | 2.28 ns |
 | Comparator default at the deadline | 1 | 1 | 1 | 1 | 1 |
 | Wrong comparator decisions at 1 and 10 mV | 0 | 4 | 3 | 3 | 1 |
 
 Every row is met at every crossing except the wrong comparator decisions, which miss at the three corners
-too and are listed in `signoff/pending` (comparator_wrong).
+too and are listed in `signoff/pending` (comparator_wrong). The OTA's unity-gain frequency at ff_wcs has the
+least margin, 0.8% above its limit.
 
 ## Misses found and mended
 
