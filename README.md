@@ -59,8 +59,9 @@ As simulated, the macro has 1232 transistors (the extracted OTA's counted finger
 capacitors, 43 rppd resistors and 1166 other capacitors (wire loads and extracted parasitics). The extracted
 OTA has 178 transistor fingers, 4 MIM capacitors, 6 rppd segments and 592 parasitic capacitors (842 fF of
 wiring), and the extracted array 36 MIM capacitors and 90 parasitic capacitors (382 fF). A held-input stage
-run of six cycles (`make solver-sweep` on commit 5958683) took 201 to 376 s of one thread at tt, 209 to 238 s
-at ss_cold and 150 to 295 s at ff_hot, with up to eleven runs sharing 8 cores.
+run of six cycles (`make solver-sweep` on commit 76c3f37, 41 levels at each corner, every run finished)
+took 215 to 305 s of one thread at tt, 209 to 284 s at ss_cold and 219 to 257 s at ff_hot, with eight runs
+sharing 8 cores.
 
 `.ci/run` on a clean clone of commit 76c3f37, with an empty HOME and on 8 cores, took 3785 s of wall time
 (63 minutes) and 22371 s of CPU (373 CPU-minutes, user and system, measured with `time`). That is over the

@@ -108,8 +108,9 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   With it, ``make solver-sweep`` on commit 5958683 finished all 41 levels at tt, ss_cold and ff_hot (123
   runs). Every code was right and every residue within 0.32 mV of 4 vin - k vref. A run of six cycles took
   150 to 376 s of one thread, with six sweep runs and up to five other runs sharing the 8 cores. The clock
-  generator changed after that commit (phi1a falls two gates later and a begun hold is kept, below), and the
-  sweep has not been run on the new one.
+  generator changed after that commit (phi1a falls two gates later and a begun hold is kept, below). The
+  sweep on commit 76c3f37, with eight sweep runs sharing the cores, again finished all 123 runs, with every
+  code right, every residue within 0.30 mV of 4 vin - k vref, and 209 to 305 s a run.
   A held-input run of 1.2 us (six cycles) took 160 to 207 s of one thread at tt, 167 to 222 s at ss_cold
   and 171 to 236 s at ff_hot, with six sweep runs and up to four other runs in parallel on 8 cores, about
   30 to 37 s a cycle.
