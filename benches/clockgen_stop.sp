@@ -59,97 +59,48 @@ foreach node phi1 phi1ab phi2 phi2a clkc dl ph2o ph2ao
 end
 let level_phi1a = supply - v(phi1a)
 
-let falls = vector(10) * 201n + 110.5n
-let runt_low = 0
-foreach index 0 1 2 3 4 5 6 7 8 9
-  let start = falls[$index]
-  let inside = (time ge start) * (time le start + 85n)
-  let before = (time ge start - 0.7n) * (time le start)
-  foreach node phi1 phi1a phi1ab phi2 phi2a clkc dl ph2o ph2ao
-    let level = level_{$node}
-    let top = vecmax(level * inside)
-    let rise = top - vecmax(level * before)
-    if top > supply - 0.1
-      let done = vecmax(time * inside * (level gt supply - 0.1))
-      let parked = inside * (time gt done) * (level lt 0.02)
-      let back = vecmin(time * parked + (1 - parked))
-      let rise = vecmax(level * inside * (time gt back))
-    end
-    if rise > runt_low
-      echo "rises after run low, clk low: $&start {$node} $&rise"
-      let runt_low = rise
-    end
-  end
-end
-echo "clk_low_runt_v = $&runt_low"
-
-let falls = vector(10) * 401n + 2210.5n
-let runt_high = 0
-foreach index 0 1 2 3 4 5 6 7 8 9
-  let start = falls[$index]
-  let inside = (time ge start) * (time le start + 85n)
-  let before = (time ge start - 0.7n) * (time le start)
-  foreach node phi1 phi1a phi1ab phi2 phi2a clkc dl ph2o ph2ao
-    let level = level_{$node}
-    let top = vecmax(level * inside)
-    let rise = top - vecmax(level * before)
-    if top > supply - 0.1
-      let done = vecmax(time * inside * (level gt supply - 0.1))
-      let parked = inside * (time gt done) * (level lt 0.02)
-      let back = vecmin(time * parked + (1 - parked))
-      let rise = vecmax(level * inside * (time gt back))
-    end
-    if rise > runt_high
-      echo "rises after run low, clk high: $&start {$node} $&rise"
-      let runt_high = rise
-    end
-  end
-end
-echo "clk_high_runt_v = $&runt_high"
-
 * TIME TO PARK
 * The last instant at which a phase is more than 0.1 V from its parked level,
 * vdd for phi1a and ground for the others, within 85 ns of run falling.
-let falls = vector(10) * 201n + 110.5n
-let park = 0
-foreach index 0 1 2 3 4 5 6 7 8 9
-  let fall = falls[$index]
-  let inside = (time ge fall) * (time le fall + 85n)
-  foreach node phi1 phi1ab phi2 phi2a clkc dl ph2o ph2ao
-    let last = vecmax(time * inside * (abs(v({$node})) gt 0.1)) - fall
-    if last > park
-      echo "off its parked level, clk low: {$node} until $&last s after run falls at $&fall s"
-      let park = last
-    end
-  end
-  let last = vecmax(time * inside * (abs(v(phi1a) - supply) gt 0.1)) - fall
-  if last > park
-    echo "off its parked level, clk low: phi1a until $&last s after run falls at $&fall s"
-    let park = last
-  end
-end
-let park_ns = park / 1n
-echo "clk_low_park_ns = $&park_ns"
 
-let falls = vector(10) * 401n + 2210.5n
-let park = 0
-foreach index 0 1 2 3 4 5 6 7 8 9
-  let fall = falls[$index]
-  let inside = (time ge fall) * (time le fall + 85n)
-  foreach node phi1 phi1ab phi2 phi2a clkc dl ph2o ph2ao
-    let last = vecmax(time * inside * (abs(v({$node})) gt 0.1)) - fall
-    if last > park
-      echo "off its parked level, clk high: {$node} until $&last s after run falls at $&fall s"
-      let park = last
+* Run falls ten times with clk low, then ten times with clk high.
+let step_low = 201n
+let first_low = 110.5n
+let step_high = 401n
+let first_high = 2210.5n
+
+foreach side low high
+  let falls = vector(10) * step_{$side} + first_{$side}
+  let runt = 0
+  let park = 0
+  foreach index 0 1 2 3 4 5 6 7 8 9
+    let start = falls[$index]
+    let inside = (time ge start) * (time le start + 85n)
+    let before = (time ge start - 0.7n) * (time le start)
+    foreach node phi1 phi1a phi1ab phi2 phi2a clkc dl ph2o ph2ao
+      let level = level_{$node}
+      let top = vecmax(level * inside)
+      let rise = top - vecmax(level * before)
+      if top > supply - 0.1
+        let done = vecmax(time * inside * (level gt supply - 0.1))
+        let parked = inside * (time gt done) * (level lt 0.02)
+        let back = vecmin(time * parked + (1 - parked))
+        let rise = vecmax(level * inside * (time gt back))
+      end
+      if rise > runt
+        echo "rises after run low, clk {$side}: $&start {$node} $&rise"
+        let runt = rise
+      end
+      let last = vecmax(time * inside * (abs(level) gt 0.1)) - start
+      if last > park
+        echo "off its parked level, clk {$side}: {$node} until $&last s after run falls at $&start s"
+        let park = last
+      end
     end
   end
-  let last = vecmax(time * inside * (abs(v(phi1a) - supply) gt 0.1)) - fall
-  if last > park
-    echo "off its parked level, clk high: phi1a until $&last s after run falls at $&fall s"
-    let park = last
-  end
+  let park_ns = park / 1n
+  echo "clk_{$side}_runt_v = $&runt"
+  echo "clk_{$side}_park_ns = $&park_ns"
 end
-let park_ns = park / 1n
-echo "clk_high_park_ns = $&park_ns"
 .endc
 .end

@@ -55,7 +55,7 @@ One row misses and is listed in `signoff/pending`: the comparators decide wrongl
 0.1% of full scale (0.8 mV), which gates nothing. `doc/crossings.md` has the blocks' benches at the
 crossings of supply, temperature and passives.
 
-As simulated, the macro has 1232 transistors (the extracted OTA's counted finger by finger), 87 MIM
+As simulated in the CI run of 76c3f37, the macro has 1232 transistors (the extracted OTA's counted finger by finger), 87 MIM
 capacitors, 43 rppd resistors and 1166 other capacitors (wire loads and extracted parasitics). The extracted
 OTA has 178 transistor fingers, 4 MIM capacitors, 6 rppd segments and 592 parasitic capacitors (842 fF of
 wiring), and the extracted array 36 MIM capacitors and 90 parasitic capacitors (382 fF). A held-input stage

@@ -63,6 +63,20 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
 - **The CMFB preset outlasted the first conversions.** The preset clamps the outputs to vcm, so a hold under
   preset gives no residue. The preset now covers the synchroniser cycles only and ends as the first track
   begins.
+- **The first conversion at ss_cold sat just over its limit.** On commit ed090f8 the ``stage`` bench at
+  ss_cold read -1.610 mV on its first conversion (-400 mV, 300 ns after enable, before ready), against
+  1.6 mV, and the CI run of 1c11be6 read -1.602 mV. Every later conversion was within 0.50 mV. Reproduced in
+  five conversions (the bench cut to 1005 ns), the output common mode at the end of the first hold was
+  646 mV against 550 mV, and the error halved each cycle, as the CMFB's refresh capacitors equal its sense
+  capacitors. Four variants of the vx source were tried first and each was worse (-1.709 to -2.175 mV). The
+  cause was the preset. At ss_cold the 2u NMOS and 4u PMOS that hold the outputs at vcm see only 0.53 V of
+  drive, and while the bias started they let the amplifier pull the output common mode to 666 mV. The sense
+  capacitors were therefore preset 116 mV off when the first track began. With 8u/16u switches the output
+  sits at 569 mV during the preset and the same first conversion reads -0.317 mV (6u/12u -0.371 mV,
+  32u/32u -0.206 mV, and 2u/4u at L = 0.13 um -2.082 mV, which is worse). The rest of the error comes from
+  the first track, which lifts vx from 0.21 to 0.41 V and the output common mode briefly to 1.04 V. The
+  switches stay at L = 0.5 um to keep their leakage low in hold. With them, ``signoff sim signoff/metmdac.toml
+  stage`` on commit 5958683 reads 0 misses and 0.352, 0.317 and 0.431 mV at tt, ss_cold and ff_hot.
 - **The operating point of the whole stage failed** (gmin and source stepping, then a slow transient
   operating point of about 60 s). Nodes behind open switches have no DC path. A 10 GOhm shunt on every node
   (rshunt) lets gmin stepping converge in a few seconds; it leaks 55 pA at 0.55 V, far below anything
@@ -253,18 +267,3 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   rppd and MIM of the dl RC, so it follows the passive corner more than the devices. The rppd is now 130 um
   instead of 140 um, which centres the spread in its window: 8.52 ns at ss_bcs, 13.47 ns at ff_wcs, and 9.44
   to 11.54 ns over the three corners (``signoff sim sweeps/metmdac_sweeps.toml clockgen`` at five corners).
-- **The first conversion at ss_cold sat just over its limit.** On commit ed090f8 the ``stage`` bench at
-  ss_cold read -1.610 mV on its first conversion (-400 mV, 300 ns after enable, before ready), against
-  1.6 mV, and the CI run of 1c11be6 read -1.602 mV. Every later conversion was within 0.50 mV. Reproduced in
-  five conversions (the bench cut to 1005 ns), the output common mode at the end of the first hold was
-  646 mV against 550 mV, and the error halved each cycle, as the CMFB's refresh capacitors equal its sense
-  capacitors. Four variants of the vx source were tried first and each was worse (-1.709 to -2.175 mV). The
-  cause was the preset. At ss_cold the 2u NMOS and 4u PMOS that hold the outputs at vcm see only 0.53 V of
-  drive, and while the bias started they let the amplifier pull the output common mode to 666 mV. The sense
-  capacitors were therefore preset 116 mV off when the first track began. With 8u/16u switches the output
-  sits at 569 mV during the preset and the same first conversion reads -0.317 mV (6u/12u -0.371 mV,
-  32u/32u -0.206 mV, and 2u/4u at L = 0.13 um -2.082 mV, which is worse). The rest of the error comes from
-  the first track, which lifts vx from 0.21 to 0.41 V and the output common mode briefly to 1.04 V. The
-  switches stay at L = 0.5 um to keep their leakage low in hold. With them, ``signoff sim signoff/metmdac.toml
-  stage`` on commit 5958683 reads 0 misses and 0.352, 0.317 and 0.431 mV at tt, ss_cold and ff_hot.
-
