@@ -164,7 +164,6 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   bootstrap nodes had none, and neither had the clock, decision, tap and bias routes between the blocks.
   Each internal net now has 1 fF or more, and the routes in ``metmdac.sp``, ``mdac.sp`` and ``flash.sp``
   have 8 to 40 fF by length and fan-out.
-
 - **The comparator's filter nodes had no wire load.** thpl and thnl came with the tap filter, after the
   wire loads were placed, and were found by a script that lists nets without one. Each now has 2 fF for the
   route from its rppd to its MIM and the input switch. comparator_wrong reads 2, 4 and 2 as before (CI run of
