@@ -114,11 +114,23 @@ module metmdac_model #(
 
     // SAMPLING
     // The MDAC takes its input when phi1a falls, the comparators theirs one skew
-    // later. Each hold starts from the shorted outputs, a differential zero.
+    // later, which may come before clk falls. Both read a copy of the input held
+    // back by HISTORY_NS, so that either instant can be reached from the clk edge.
+    localparam real HISTORY_NS = 2.0;
+
     integer seed = SEED;
-    real    vin_mdac, vin_comparator, vref, target, start_ns;
+    real    vin_history, vin_mdac, vin_comparator, vref, target, start_ns;
     int     code;
     logic   hold;
+
+    always @(vinp or vinn) vin_history <= #(HISTORY_NS) vinp - vinn;
+
+    initial begin
+        #0;
+        if (phi1a_delay_ns + skew_ns + HISTORY_NS < 0.0
+            || phi1a_delay_ns + (skew_ns > 0.0 ? skew_ns : 0.0) + HISTORY_NS > phi2_delay_ns)
+            $fatal(1, "metmdac_model: sampling instants outside the model's reach");
+    end
 
     function automatic real noise_draw();
         return NOISE ? noise_v * $dist_normal(seed, 0, 1_000_000) / 1.0e6 : 0.0;
@@ -163,14 +175,14 @@ module metmdac_model #(
         if (run) begin
             fork
                 begin
-                    #(phi1a_delay_ns) vin_mdac = vinp - vinn + noise_draw();
+                    #(phi1a_delay_ns + HISTORY_NS) vin_mdac = vin_history + noise_draw();
                     vref = vrefp - vrefm;
                 end
                 begin
-                    #(phi1a_delay_ns + skew_ns) vin_comparator = vinp - vinn;
+                    #(phi1a_delay_ns + skew_ns + HISTORY_NS) vin_comparator = vin_history;
                 end
             join
-            #(phi2_delay_ns - phi1a_delay_ns - (skew_ns > 0.0 ? skew_ns : 0.0));
+            #(phi2_delay_ns - phi1a_delay_ns - HISTORY_NS - (skew_ns > 0.0 ? skew_ns : 0.0));
             if (run) begin
                 for (int j = 0; j < 6; j++) d[j] = vin_comparator > trip[j];
                 code = thermometer_count(d);
