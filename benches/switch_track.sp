@@ -82,6 +82,7 @@ foreach instant 400n 600n 850n 1050n 1275n 1475n
 end
 let skew_magnitude = abs(skew)
 echo "sampling_skew_ns = $&skew_magnitude"
+echo "comparator_lag_ns = $&skew"
 
 * TRACKING ERROR
 let worst = 0
