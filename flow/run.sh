@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Usage: flow/run.sh [WORK_DIR]   (default build/flow)
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(realpath -m "${1:-$root/build/flow}")

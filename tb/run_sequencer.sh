@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Usage: tb/run_sequencer.sh   (from the project's root; works in $SIGNOFF_DIR or build/sequencer_tb)
 set -euo pipefail
 root=$(pwd)
 out=${SIGNOFF_DIR:-$root/build/sequencer_tb}

@@ -271,3 +271,13 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   rppd and MIM of the dl RC, so it follows the passive corner more than the devices. The rppd is now 130 um
   instead of 140 um, which centres the spread in its window: 8.52 ns at ss_bcs, 13.47 ns at ff_wcs, and 9.44
   to 11.54 ns over the three corners (``signoff sim sweeps/metmdac_sweeps.toml clockgen`` at five corners).
+
+## Sequencer flow
+
+- **The routed sequencer failed twelve DRC rules, all of them global density.** The platform deck read
+  Metal1 to Metal5 at 18 to 23% and Activ at 20% over the 140 um die, against a minimum of 35%, even after
+  the flow's metal fill, which draws no Activ fill. Global density is a rule of the filled chip, and the
+  macro is only a part of it. ``flow/run.sh`` now runs the platform deck as the flow's drc target does, with
+  ``densityRules=false``, and every other rule of the deck is clean (``flow`` bench).
+- **The per-corner slack report stopped the flow's last step.** OpenSTA's ``report_worst_slack`` takes no
+  ``-corner`` (STA-0562), so ``flow/corner_slack.tcl`` writes ``sta::worst_slack -corner`` for each corner.
