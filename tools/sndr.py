@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""SNDR of a coherent sine record of converter output codes."""
 import argparse
 import math
 import os

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Write the synthetic code records that tests/test_sndr.py reads."""
 import math
 import sys
 from pathlib import Path
