@@ -60,6 +60,19 @@ module adc_model #(
 
     assign ready = &stage_ready;
 
+    // SAMPLING MARGIN
+    // A later stage whose comparators sample after the previous outputs are shorted decides on zero and
+    // ruins every code, so a parameter file that allows it stops the run. The check reads the stage
+    // timing that the first stage loaded, which every stage shares.
+    initial begin : sampling_margin
+        real sample_ns;
+        #0.001;
+        sample_ns = stage1.phi1a_delay_ns + (stage1.skew_ns > 0.0 ? stage1.skew_ns : 0.0);
+        if (sample_ns >= ADVANCE_NS + stage1.ph2o_delay_ns)
+            $fatal(1, "adc_model: a later stage samples %.3f ns after its clock falls, past the previous hold",
+                   sample_ns);
+    end
+
     function automatic int stage_k(input logic [5:0] bits);
         int count = 0;
         for (int j = 0; j < 6; j++) count += bits[j];

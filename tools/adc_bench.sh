@@ -6,7 +6,8 @@ params=$out/metmdac_params.txt
 codes=$out/adc_codes.txt
 
 # STAGE PARAMETERS
-# The block runs at the corner are not built yet, so the nominal file stands in and the log says so.
+# The block runs at the corner are not in the tree yet, so the nominal file stands in and the log says so.
+# Once they are, they write this file from $SIGNOFF_NETLIST and the bench lists the stage's cells.
 cp model/nominal_params.txt "$params"
 echo "note: nominal stage parameters, not block runs at ${SIGNOFF_CORNER:-no corner}"
 

@@ -271,3 +271,14 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   rppd and MIM of the dl RC, so it follows the passive corner more than the devices. The rppd is now 130 um
   instead of 140 um, which centres the spread in its window: 8.52 ns at ss_bcs, 13.47 ns at ff_wcs, and 9.44
   to 11.54 ns over the three corners (``signoff sim sweeps/metmdac_sweeps.toml clockgen`` at five corners).
+
+## Converter model
+
+- **Later stages sampled just as the previous outputs were shorted.** With the later stages on the plainly
+  inverted clock, a stage's comparators sample 2.0 ns after its clock falls (phi1a 1.5 ns and skew 0.5 ns in
+  the nominal parameters), and the previous stage shorts its outputs 2.0 ns after its clock rises, which is
+  the same instant. Icarus ran the sample first, so the converter read 60.48 dB, but with ph2o only 0.1 ns
+  earlier every later stage decided on zero and the SNDR fell to 18.4 dB. The next stage of the transistor
+  pipeline samples on the previous ph2ao instead, which the stage model cannot take. Each later stage's clock
+  now leads the next one by 2.5 ns, so a stage samples about 1 ns before the previous clock rises, and
+  ``adc_model`` stops at time 0 when a parameter file puts the sampling instant past the previous hold.
