@@ -4,7 +4,7 @@
 module adc_model #(
     parameter int  SEED       = 1,      // first stage's noise seed, the later ones count up
     parameter bit  NOISE      = 1'b1,
-    parameter real ADVANCE_NS = 2.5     // each stage's clock edge ahead of the next stage's
+    parameter real ADVANCE_NS = 2.5     // each later stage's clock edge ahead of the previous one
 ) (
     input  real        vinp,
     input  real        vinn,
@@ -20,8 +20,8 @@ module adc_model #(
     // STAGE CLOCKS
     // A stage samples one phi1a delay after its own clock falls, while the previous stage ends its hold
     // about as soon after its clock rises. Each later stage therefore runs on the inverted clock moved
-    // ADVANCE_NS earlier, so that it samples about when the previous residue is judged and well before
-    // the previous outputs are shorted for track. The first stage carries the whole shift as a delay.
+    // ADVANCE_NS earlier, so that it samples near the end of the previous hold and well before the
+    // previous outputs are shorted for track. The first stage carries the whole shift as a delay.
     logic [3:0] stage_clk;
 
     assign #(3.0 * ADVANCE_NS) stage_clk[0] = clk;

@@ -280,5 +280,6 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   the same instant. Icarus ran the sample first, so the converter read 60.48 dB, but with ph2o only 0.1 ns
   earlier every later stage decided on zero and the SNDR fell to 18.4 dB. The next stage of the transistor
   pipeline samples on the previous ph2ao instead, which the stage model cannot take. Each later stage's clock
-  now leads the next one by 2.5 ns, so a stage samples about 1 ns before the previous clock rises, and
-  ``adc_model`` stops at time 0 when a parameter file puts the sampling instant past the previous hold.
+  now runs 2.5 ns ahead of the previous stage's, so a stage samples about 1 ns before the previous clock
+  rises, and ``adc_model`` stops at time 0 when a parameter file puts the sampling instant past the previous
+  hold.
