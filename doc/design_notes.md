@@ -281,3 +281,15 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   ``densityRules=false``, and every other rule of the deck is clean (``flow`` bench).
 - **The per-corner slack report stopped the flow's last step.** OpenSTA's ``report_worst_slack`` takes no
   ``-corner`` (STA-0562), so ``flow/corner_slack.tcl`` writes ``sta::worst_slack -corner`` for each corner.
+
+## Converter model
+
+- **Later stages sampled just as the previous outputs were shorted.** With the later stages on the plainly
+  inverted clock, a stage's comparators sample 2.0 ns after its clock falls (phi1a 1.5 ns and skew 0.5 ns in
+  the nominal parameters), and the previous stage shorts its outputs 2.0 ns after its clock rises, which is
+  the same instant. Icarus ran the sample first, so the converter read 60.48 dB, but with ph2o only 0.1 ns
+  earlier every later stage decided on zero and the SNDR fell to 18.4 dB. The next stage of the transistor
+  pipeline samples on the previous ph2ao instead, which the stage model cannot take. Each later stage's clock
+  now runs 2.5 ns ahead of the previous stage's, so a stage samples about 1 ns before the previous clock
+  rises, and ``adc_model`` stops at time 0 when a parameter file puts the sampling instant past the previous
+  hold.
