@@ -293,3 +293,23 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   now runs 2.5 ns ahead of the previous stage's, so a stage samples about 1 ns before the previous clock
   rises, and ``adc_model`` stops at time 0 when a parameter file puts the sampling instant past the previous
   hold.
+
+## Stage model
+
+- **The first model was worse than the ideal stage** (``model`` bench at tt, on a first version of its decks
+  that was not committed, with the MDAC run's comparators stood in by their input switches alone): agreement 0.441 mV against 0.199 mV for
+  4 vin - k vref. Two causes were found. The input pins move by up to 0.05 mV within 0.3 ns of phi1a
+  falling, as the samplers open, and phi1a falls 0.05 ns later in the whole stage than in the MDAC run, so
+  an input read from the pins at phi1a differed between the runs by up to 0.06 mV (0.23 mV of residue). The
+  inputs are now read at their sources, ahead of the 50 Ohm, in both runs and in the model's replay. The
+  rest was a code-dependent offset, -0.11 mV at code 1 rising to +0.09 mV at code 6, which the MDAC run
+  lacked. The comparators' plates take their charge from the references and taps as the DAC plates land, so
+  the references sag by an amount that depends on the input. The MDAC run now carries the flash as a load
+  on its input, references and phases, with its decisions driving nothing, and the DAC still takes the
+  forced codes. A least-squares fit with a memory term on the first MDAC run gave a coefficient of 1.6e-6
+  of the previous residue, so no memory term was added. With both changes the same bench reads 0.0065 mV
+  against 0.130 mV at tt and 0.0157 mV against 0.366 mV at ss_cold (decks of commit dbeee02).
+- **A negative delay stopped the model's hold.** The comparator path samples 0.44 to 0.72 ns ahead of the
+  MDAC path, which puts its instant before the clk edge that starts the hold, and a negative delay in the
+  model's fork never returned. The model now reads a copy of its input held back by 2 ns, so that both
+  instants lie after the edge.
