@@ -53,7 +53,10 @@ such items stand in ``signoff/pending``.
        by the second synchroniser flop, which changes only after a rising clk edge.
      - ``wake`` bench (clk stopped high and low, wake cut short before ready) and ``wake_ramp`` bench
        (supply ramped from 0 with enable low: no ready, no output at an unknown level, first residue and
-       code right). Pending: the Icarus reset test with clk stopped, and the logic fault.
+       code right). The Icarus reset test with clk held low and high from power-up (row sequencer_reset)
+       and the sequencer bench's power-down cases with clk stopped, mid-conversion and before ready (row
+       sequencer_bench). The logic fault ``tests/faults/powerdown_waits_clock.patch`` clears the flops only
+       at a rising clk edge, and row sequencer_reset catches it.
    * - R7
      - The CMFB charge does not survive power-down, so the first residue after wake-up is off.
      - Serious
@@ -76,8 +79,9 @@ such items stand in ``signoff/pending``.
    * - R10
      - The model-agreement row had no room for model noise or unmodelled errors.
      - Serious
-     - Model noise off for the agreement run; offset and charge injection for each code from block runs.
-     - Pending: the model bench.
+     - Model noise off for the agreement run; gain and offset (charge injection included) for each code from
+       the MDAC alone with forced codes, at inputs the comparison does not use.
+     - ``model`` bench, row model_agreement at every corner.
    * - R11
      - Five-transistor boosters do not fit at 1.08 V.
      - Serious
@@ -155,8 +159,9 @@ such items stand in ``signoff/pending``.
        sample_switch gate of their side with small time constants.
      - ``switch_track`` bench and row sampling_skew: with each path's own top-plate device in place, the
        comparator input lags the MDAC array by at most 1 ns at every corner. ``near_nyquist`` bench: a
-       full-scale 2.27 MHz sine converted on transistors, row near_nyquist_residue. Pending: the skew term
-       in the model.
+       full-scale 2.27 MHz sine converted on transistors, row near_nyquist_residue. The model samples its
+       comparators one measured skew after its MDAC (the ``model`` bench's run of ``switch_track``), and the
+       converter's SNDR near Nyquist includes it (row adc_sndr).
    * - S3
      - The back end had no pin to time its residue sample by.
      - Serious
@@ -207,3 +212,12 @@ such items stand in ``signoff/pending``.
        breakpoints, which took two thirds of the points of a cycle.
      - The CPU and wall time of the CI run, recorded in the README.
 
+   * - V8
+     - The ideal residue already lies within 0.52 mV of the transistors, under the 0.8 mV of model_agreement,
+       so a model with no parameters would pass, and parameters fitted on the comparison would prove nothing.
+     - Serious
+     - The model's parameters come from block runs that the comparison does not use: the MDAC with its codes
+       forced, at two other inputs in each region and with the flash only as a load, the comparators' trips
+       with the ladder, the sampling skew, the array's ratio and the OTA. A project row holds the model's
+       largest difference from the transistors to half the ideal stage's.
+     - ``model`` bench, rows model_agreement and model_against_ideal at every corner.
