@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Writes the forced-code MDAC records of tests/test_model_measure.py (python3 make_model_cases.py)."""
+"""Writes the forced-code MDAC records of tests/test_model_measure.py (python3 make_model_cases.py [FOLDER])."""
+import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -80,16 +81,16 @@ def value_at(edges, t):
     return edges[-1][1]
 
 
-def main():
-    (HERE / "model_mdac_low.txt").write_text(record(LOW, CODES))
-    (HERE / "model_mdac_high.txt").write_text(record(HIGH, CODES))
+def main(folder):
+    (folder / "model_mdac_low.txt").write_text(record(LOW, CODES))
+    (folder / "model_mdac_high.txt").write_text(record(HIGH, CODES))
     # The second deck forces code 2 where code 3 belongs, so code 3 comes once.
-    (HERE / "model_mdac_code_twice.txt").write_text(record(HIGH, (3, 0, 1, 2, 2, 4, 5, 6)))
-    good = (HERE / "model_mdac_low.txt").read_text().splitlines()
+    (folder / "model_mdac_code_twice.txt").write_text(record(HIGH, (3, 0, 1, 2, 2, 4, 5, 6)))
+    good = (folder / "model_mdac_low.txt").read_text().splitlines()
     good[40] = good[40].replace("0.", "O.", 1)
-    (HERE / "model_mdac_garbled.txt").write_text("\n".join(good) + "\n")
-    (HERE / "model_residues_garbled.txt").write_text("402.1 0.0123 0001\n")
+    (folder / "model_mdac_garbled.txt").write_text("\n".join(good) + "\n")
+    (folder / "model_residues_garbled.txt").write_text("402.1 0.0123 0001\n")
 
 
 if __name__ == "__main__":
-    main()
+    main(Path(sys.argv[1]) if len(sys.argv) > 1 else HERE)
