@@ -14,7 +14,7 @@ DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells layouts plots sequencer stage solver-sweep crossings test pytest signoff pending clean
+.PHONY: all cells layouts plots datasheet-plots sequencer stage solver-sweep crossings test pytest signoff pending clean
 all: cells layouts sequencer
 
 # LEAVES
@@ -42,6 +42,15 @@ plots: $(DRAWN:%=doc/%.png)
 
 doc/%.png: build/layout/%.gds tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py $< $@
+
+# DATASHEET PLOTS
+# Drawn from the records that the last run left in PLOT_RUN (signoff run, or
+# signoff sim --out with the stage, mismatch and adc benches); nothing is
+# simulated again. Committed in doc/ with the datasheet.
+PLOT_RUN ?= build/signoff/metmdac
+
+datasheet-plots:
+	$(PYTHON) tools/plots.py $(PLOT_RUN) --out doc
 
 # SEQUENCER
 sequencer: build/sequencer/sequencer.spice

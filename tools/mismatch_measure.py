@@ -17,7 +17,7 @@ def measure(data, vdd):
     # The residue at a trip is bounded by the larger residue of the two
     # conversions that bracket it, plus the ideal gain of 4 across the bracket.
     # Any conversion may close a bracket, the outward probe and full scale too.
-    trips, bounds = [], []
+    trips, brackets, bounds = [], [], []
     for comparator in range(6):
         above = [c for c in converted if c["bits"][comparator]]
         below = [c for c in converted if not c["bits"][comparator]]
@@ -29,11 +29,14 @@ def measure(data, vdd):
         if gap < 0:
             raise stage.RecordError(f"comparator {comparator}: decisions not monotonic in the input")
         trips.append(nearest_below["vin"] + gap / 2 - stage.THRESHOLDS[comparator])
+        brackets.append((nearest_below["vin"] - stage.THRESHOLDS[comparator],
+                         nearest_above["vin"] - stage.THRESHOLDS[comparator]))
         bounds.append(max(abs(nearest_above["residue"]), abs(nearest_below["residue"])) + 4 * gap)
 
     residues = [abs(c["residue"]) for c in converted if abs(c["vin"]) <= stage.FULL_SCALE + stage.FULL_SCALE_TOLERANCE]
     peak = max(residues + bounds)
-    return dict(conversions=converted, trip_offsets=trips, trip_bounds=bounds, residue_peak_mv=peak * 1e3)
+    return dict(conversions=converted, trip_offsets=trips, trip_brackets=brackets, trip_bounds=bounds,
+                residue_peak_mv=peak * 1e3)
 
 
 def report(result, out):
