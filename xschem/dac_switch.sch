@@ -4,252 +4,339 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p0 lab=plate}
-C {iopin.sym} -400 40 0 0 {name=p1 lab=vrefp}
-C {iopin.sym} -400 80 0 0 {name=p2 lab=vrefm}
-C {iopin.sym} -400 120 0 0 {name=p3 lab=q}
-C {iopin.sym} -400 160 0 0 {name=p4 lab=qb}
-C {iopin.sym} -400 200 0 0 {name=p5 lab=phi2}
-C {iopin.sym} -400 240 0 0 {name=p6 lab=phi2b}
-C {iopin.sym} -400 280 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -400 320 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mnqbp
+N -540 -130 -540 -110 {lab=vdd}
+N -540 -80 -530 -80 {lab=vdd}
+N -530 -110 -530 -80 {lab=vdd}
+N -540 -110 -530 -110 {lab=vdd}
+N -540 70 -540 90 {lab=vss}
+N -540 40 -530 40 {lab=vss}
+N -530 40 -530 70 {lab=vss}
+N -540 70 -530 70 {lab=vss}
+N -680 -20 -620 -20 {lab=qb}
+N -620 -80 -620 -20 {lab=qb}
+N -620 -20 -620 40 {lab=qb}
+N -620 -80 -580 -80 {lab=qb}
+N -620 40 -580 40 {lab=qb}
+N -540 -50 -540 -20 {lab=nqb}
+N -540 -20 -540 10 {lab=nqb}
+N -540 -20 -420 -20 {lab=nqb}
+N -420 -20 -280 -20 {lab=nqb}
+N 20 -690 20 -670 {lab=vdd}
+N 20 -640 30 -640 {lab=vdd}
+N 30 -670 30 -640 {lab=vdd}
+N 20 -670 30 -670 {lab=vdd}
+N -40 -640 -20 -640 {lab=phi2}
+N -40 -720 -40 -640 {lab=phi2}
+N -200 -720 -40 -720 {lab=phi2}
+N 20 -610 20 -580 {lab=enpb}
+N 180 -690 180 -670 {lab=vdd}
+N 180 -640 190 -640 {lab=vdd}
+N 190 -670 190 -640 {lab=vdd}
+N 180 -670 190 -670 {lab=vdd}
+N 120 -640 140 -640 {lab=q}
+N 120 -740 120 -640 {lab=q}
+N -240 -740 120 -740 {lab=q}
+N 180 -610 180 -580 {lab=enpb}
+N 340 -690 340 -670 {lab=vdd}
+N 340 -640 350 -640 {lab=vdd}
+N 350 -670 350 -640 {lab=vdd}
+N 340 -670 350 -670 {lab=vdd}
+N 280 -640 300 -640 {lab=nqb}
+N 280 -760 280 -640 {lab=nqb}
+N -280 -760 280 -760 {lab=nqb}
+N 340 -610 340 -580 {lab=enpb}
+N 20 -580 180 -580 {lab=enpb}
+N 180 -580 340 -580 {lab=enpb}
+N -200 -520 300 -520 {lab=phi2}
+N -240 -360 300 -360 {lab=q}
+N -280 -200 300 -200 {lab=nqb}
+N 340 -580 340 -550 {lab=enpb}
+N 340 -490 340 -470 {lab=enp1}
+N 340 -470 340 -390 {lab=enp1}
+N 260 -470 340 -470 {lab=enp1}
+N 340 -330 340 -310 {lab=enp2}
+N 340 -310 340 -230 {lab=enp2}
+N 260 -310 340 -310 {lab=enp2}
+N 340 -170 340 -150 {lab=vss}
+N 340 -520 350 -520 {lab=vss}
+N 350 -520 350 -360 {lab=vss}
+N 350 -360 350 -200 {lab=vss}
+N 350 -200 350 -170 {lab=vss}
+N 340 -170 350 -170 {lab=vss}
+N 340 -360 350 -360 {lab=vss}
+N 340 -200 350 -200 {lab=vss}
+N -200 80 300 80 {lab=phi2b}
+N -240 240 300 240 {lab=q}
+N -280 400 300 400 {lab=nqb}
+N 340 30 340 50 {lab=vdd}
+N 340 400 350 400 {lab=vdd}
+N 350 50 350 80 {lab=vdd}
+N 350 80 350 240 {lab=vdd}
+N 350 240 350 400 {lab=vdd}
+N 340 50 350 50 {lab=vdd}
+N 340 80 350 80 {lab=vdd}
+N 340 240 350 240 {lab=vdd}
+N 340 110 340 130 {lab=enm1}
+N 340 130 340 210 {lab=enm1}
+N 260 130 340 130 {lab=enm1}
+N 340 270 340 290 {lab=enm2}
+N 340 290 340 370 {lab=enm2}
+N 260 290 340 290 {lab=enm2}
+N 340 430 340 460 {lab=enm}
+N 20 550 20 570 {lab=vss}
+N 20 520 30 520 {lab=vss}
+N 30 520 30 550 {lab=vss}
+N 20 550 30 550 {lab=vss}
+N -40 520 -20 520 {lab=phi2b}
+N -40 520 -40 600 {lab=phi2b}
+N -200 600 -40 600 {lab=phi2b}
+N 20 460 20 490 {lab=enm}
+N 180 550 180 570 {lab=vss}
+N 180 520 190 520 {lab=vss}
+N 190 520 190 550 {lab=vss}
+N 180 550 190 550 {lab=vss}
+N 120 520 140 520 {lab=q}
+N 120 520 120 620 {lab=q}
+N -240 620 120 620 {lab=q}
+N 180 460 180 490 {lab=enm}
+N 340 550 340 570 {lab=vss}
+N 340 520 350 520 {lab=vss}
+N 350 520 350 550 {lab=vss}
+N 340 550 350 550 {lab=vss}
+N 280 520 300 520 {lab=nqb}
+N 280 520 280 640 {lab=nqb}
+N -280 640 280 640 {lab=nqb}
+N 340 460 340 490 {lab=enm}
+N 20 460 180 460 {lab=enm}
+N 180 460 340 460 {lab=enm}
+N -200 -720 -200 -600 {lab=phi2}
+N -200 -600 -200 -520 {lab=phi2}
+N -680 -600 -200 -600 {lab=phi2}
+N -240 -740 -240 -360 {lab=q}
+N -240 -360 -240 -300 {lab=q}
+N -240 -300 -240 240 {lab=q}
+N -240 240 -240 620 {lab=q}
+N -680 -300 -240 -300 {lab=q}
+N -280 -760 -280 -200 {lab=nqb}
+N -280 -200 -280 -20 {lab=nqb}
+N -280 -20 -280 400 {lab=nqb}
+N -280 400 -280 640 {lab=nqb}
+N -200 80 -200 300 {lab=phi2b}
+N -200 300 -200 600 {lab=phi2b}
+N -680 300 -200 300 {lab=phi2b}
+N 340 -580 760 -580 {lab=enpb}
+N 760 -580 860 -580 {lab=enpb}
+N 860 -580 860 -120 {lab=enpb}
+N 340 460 760 460 {lab=enm}
+N 760 460 860 460 {lab=enm}
+N 860 120 860 460 {lab=enm}
+N 860 -120 880 -120 {lab=enpb}
+N 860 120 880 120 {lab=enm}
+N 920 -240 920 -150 {lab=vrefp}
+N 920 -240 1160 -240 {lab=vrefp}
+N 920 150 920 240 {lab=vrefm}
+N 920 240 1160 240 {lab=vrefm}
+N 920 -90 920 0 {lab=plate}
+N 920 0 920 90 {lab=plate}
+N 920 0 1080 0 {lab=plate}
+N 1080 0 1160 0 {lab=plate}
+N 920 -120 930 -120 {lab=vdd}
+N 930 -120 930 -60 {lab=vdd}
+N 920 120 930 120 {lab=vss}
+N 930 60 930 120 {lab=vss}
+C {iopin.sym} 1160 0 0 0 {name=p0 lab=plate}
+C {iopin.sym} 1160 -240 0 0 {name=p1 lab=vrefp}
+C {iopin.sym} 1160 240 0 0 {name=p2 lab=vrefm}
+C {ipin.sym} -680 -300 0 0 {name=p3 lab=q}
+C {ipin.sym} -680 -20 0 0 {name=p4 lab=qb}
+C {ipin.sym} -680 -600 0 0 {name=p5 lab=phi2}
+C {ipin.sym} -680 300 0 0 {name=p6 lab=phi2b}
+C {iopin.sym} -680 -860 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -680 -820 0 0 {name=p8 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -560 -80 0 0 {name=Mnqbp
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.6u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 20 30 0 0 {name=l0_0 sig_type=std_logic lab=nqb}
-C {lab_pin.sym} -20 0 0 1 {name=l0_1 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 20 -30 0 0 {name=l0_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=l0_3 sig_type=std_logic lab=vdd}
-T {one gate load} 60 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=Mnqbn
+C {sg13g2_pr/sg13_lv_nmos.sym} -560 40 0 0 {name=Mnqbn
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.3u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 540 -30 0 0 {name=l1_0 sig_type=std_logic lab=nqb}
-C {lab_pin.sym} 500 0 0 1 {name=l1_1 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 540 30 0 0 {name=l1_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 0 0 0 {name=l1_3 sig_type=std_logic lab=vss}
-T {one gate load} 580 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=Mpa
+C {capa.sym} -420 10 0 0 {name=Ccw_nqb
+value=3f
+m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -640 0 0 {name=Mpa
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.6u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 1060 30 0 0 {name=l2_0 sig_type=std_logic lab=enpb}
-C {lab_pin.sym} 1020 0 0 1 {name=l2_1 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 1060 -30 0 0 {name=l2_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 0 0 0 {name=l2_3 sig_type=std_logic lab=vdd}
-T {NAND3 pull-up} 1100 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=Mpb
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -640 0 0 {name=Mpb
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.6u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 1580 30 0 0 {name=l3_0 sig_type=std_logic lab=enpb}
-C {lab_pin.sym} 1540 0 0 1 {name=l3_1 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1580 -30 0 0 {name=l3_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 0 0 0 {name=l3_3 sig_type=std_logic lab=vdd}
-T {NAND3 pull-up} 1620 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 0 0 0 {name=Mpc
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -640 0 0 {name=Mpc
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.6u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 2100 30 0 0 {name=l4_0 sig_type=std_logic lab=enpb}
-C {lab_pin.sym} 2060 0 0 1 {name=l4_1 sig_type=std_logic lab=nqb}
-C {lab_pin.sym} 2100 -30 0 0 {name=l4_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2100 0 0 0 {name=l4_3 sig_type=std_logic lab=vdd}
-T {NAND3 pull-up} 2140 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=Mna
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -520 0 0 {name=Mna
 model=sg13_lv_nmos
 spiceprefix=X
 w=1u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 2620 -30 0 0 {name=l5_0 sig_type=std_logic lab=enpb}
-C {lab_pin.sym} 2580 0 0 1 {name=l5_1 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 2620 30 0 0 {name=l5_2 sig_type=std_logic lab=enp1}
-C {lab_pin.sym} 2620 0 0 0 {name=l5_3 sig_type=std_logic lab=vss}
-T {three-stack pull-down into the PMOS switch gate} 2660 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=Mnb
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -360 0 0 {name=Mnb
 model=sg13_lv_nmos
 spiceprefix=X
 w=1u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 20 130 0 0 {name=l6_0 sig_type=std_logic lab=enp1}
-C {lab_pin.sym} -20 160 0 1 {name=l6_1 sig_type=std_logic lab=q}
-C {lab_pin.sym} 20 190 0 0 {name=l6_2 sig_type=std_logic lab=enp2}
-C {lab_pin.sym} 20 160 0 0 {name=l6_3 sig_type=std_logic lab=vss}
-T {three-stack pull-down into the PMOS switch gate} 60 200 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 160 0 0 {name=Mnc
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -200 0 0 {name=Mnc
 model=sg13_lv_nmos
 spiceprefix=X
 w=1u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 540 130 0 0 {name=l7_0 sig_type=std_logic lab=enp2}
-C {lab_pin.sym} 500 160 0 1 {name=l7_1 sig_type=std_logic lab=nqb}
-C {lab_pin.sym} 540 190 0 0 {name=l7_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 160 0 0 {name=l7_3 sig_type=std_logic lab=vss}
-T {three-stack pull-down into the PMOS switch gate} 580 200 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 160 0 0 {name=Mqa
+C {capa.sym} 260 -440 0 0 {name=Ccw_enp1
+value=1f
+m=1}
+C {capa.sym} 260 -280 0 0 {name=Ccw_enp2
+value=1f
+m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 80 0 0 {name=Mqa
 model=sg13_lv_pmos
 spiceprefix=X
 w=2u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 1060 190 0 0 {name=l8_0 sig_type=std_logic lab=enm1}
-C {lab_pin.sym} 1020 160 0 1 {name=l8_1 sig_type=std_logic lab=phi2b}
-C {lab_pin.sym} 1060 130 0 0 {name=l8_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 160 0 0 {name=l8_3 sig_type=std_logic lab=vdd}
-T {three-stack pull-up into the NMOS switch gate} 1100 200 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 160 0 0 {name=Mqb
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 240 0 0 {name=Mqb
 model=sg13_lv_pmos
 spiceprefix=X
 w=2u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 1580 190 0 0 {name=l9_0 sig_type=std_logic lab=enm2}
-C {lab_pin.sym} 1540 160 0 1 {name=l9_1 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1580 130 0 0 {name=l9_2 sig_type=std_logic lab=enm1}
-C {lab_pin.sym} 1580 160 0 0 {name=l9_3 sig_type=std_logic lab=vdd}
-T {three-stack pull-up into the NMOS switch gate} 1620 200 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 160 0 0 {name=Mqc
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 400 0 0 {name=Mqc
 model=sg13_lv_pmos
 spiceprefix=X
 w=2u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 2100 190 0 0 {name=l10_0 sig_type=std_logic lab=enm}
-C {lab_pin.sym} 2060 160 0 1 {name=l10_1 sig_type=std_logic lab=nqb}
-C {lab_pin.sym} 2100 130 0 0 {name=l10_2 sig_type=std_logic lab=enm2}
-C {lab_pin.sym} 2100 160 0 0 {name=l10_3 sig_type=std_logic lab=vdd}
-T {three-stack pull-up into the NMOS switch gate} 2140 200 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 160 0 0 {name=Mma
+C {capa.sym} 260 160 0 0 {name=Ccw_enm1
+value=1f
+m=1}
+C {capa.sym} 260 320 0 0 {name=Ccw_enm2
+value=1f
+m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=Mma
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.3u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 2620 130 0 0 {name=l11_0 sig_type=std_logic lab=enm}
-C {lab_pin.sym} 2580 160 0 1 {name=l11_1 sig_type=std_logic lab=phi2b}
-C {lab_pin.sym} 2620 190 0 0 {name=l11_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2620 160 0 0 {name=l11_3 sig_type=std_logic lab=vss}
-T {NOR3 pull-down} 2660 200 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=Mmb
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 520 0 0 {name=Mmb
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.3u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 20 290 0 0 {name=l12_0 sig_type=std_logic lab=enm}
-C {lab_pin.sym} -20 320 0 1 {name=l12_1 sig_type=std_logic lab=q}
-C {lab_pin.sym} 20 350 0 0 {name=l12_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 320 0 0 {name=l12_3 sig_type=std_logic lab=vss}
-T {NOR3 pull-down} 60 360 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 320 0 0 {name=Mmc
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 520 0 0 {name=Mmc
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.3u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 540 290 0 0 {name=l13_0 sig_type=std_logic lab=enm}
-C {lab_pin.sym} 500 320 0 1 {name=l13_1 sig_type=std_logic lab=nqb}
-C {lab_pin.sym} 540 350 0 0 {name=l13_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 320 0 0 {name=l13_3 sig_type=std_logic lab=vss}
-T {NOR3 pull-down} 580 360 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 320 0 0 {name=Mrefp
+C {capa.sym} 760 -550 0 0 {name=Ccw_enpb
+value=3f
+m=1}
+C {capa.sym} 760 490 0 0 {name=Ccw_enm
+value=3f
+m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -120 0 0 {name=Mrefp
 model=sg13_lv_pmos
 spiceprefix=X
 w=6u
 l=0.13u
 ng=2
 m=1}
-C {lab_pin.sym} 1060 350 0 0 {name=l14_0 sig_type=std_logic lab=plate}
-C {lab_pin.sym} 1020 320 0 1 {name=l14_1 sig_type=std_logic lab=enpb}
-C {lab_pin.sym} 1060 290 0 0 {name=l14_2 sig_type=std_logic lab=vrefp}
-C {lab_pin.sym} 1060 320 0 0 {name=l14_3 sig_type=std_logic lab=vdd}
-T {about 1.4 kOhm at 0.75 V, ss_cold} 1100 360 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 320 0 0 {name=Mrefm
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 120 0 0 {name=Mrefm
 model=sg13_lv_nmos
 spiceprefix=X
 w=4u
 l=0.13u
 ng=2
 m=1}
-C {lab_pin.sym} 1580 290 0 0 {name=l15_0 sig_type=std_logic lab=plate}
-C {lab_pin.sym} 1540 320 0 1 {name=l15_1 sig_type=std_logic lab=enm}
-C {lab_pin.sym} 1580 350 0 0 {name=l15_2 sig_type=std_logic lab=vrefm}
-C {lab_pin.sym} 1580 320 0 0 {name=l15_3 sig_type=std_logic lab=vss}
-T {about 1.0 kOhm at 0.35 V, ss_cold} 1620 360 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2080 320 0 0 {name=Ccw_plate
+C {capa.sym} 1080 30 0 0 {name=Ccw_plate
 value=4f
 m=1}
-C {lab_pin.sym} 2080 290 0 0 {name=l16_0 sig_type=std_logic lab=plate}
-C {lab_pin.sym} 2080 350 0 0 {name=l16_1 sig_type=std_logic lab=vss}
-T {wire load} 2140 360 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2600 320 0 0 {name=Ccw_enpb
-value=3f
-m=1}
-C {lab_pin.sym} 2600 290 0 0 {name=l17_0 sig_type=std_logic lab=enpb}
-C {lab_pin.sym} 2600 350 0 0 {name=l17_1 sig_type=std_logic lab=vss}
-T {wire load} 2660 360 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 0 480 0 0 {name=Ccw_enm
-value=3f
-m=1}
-C {lab_pin.sym} 0 450 0 0 {name=l18_0 sig_type=std_logic lab=enm}
-C {lab_pin.sym} 0 510 0 0 {name=l18_1 sig_type=std_logic lab=vss}
-T {wire load} 60 520 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 520 480 0 0 {name=Ccw_nqb
-value=3f
-m=1}
-C {lab_pin.sym} 520 450 0 0 {name=l19_0 sig_type=std_logic lab=nqb}
-C {lab_pin.sym} 520 510 0 0 {name=l19_1 sig_type=std_logic lab=vss}
-T {wire load} 580 520 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1040 480 0 0 {name=Ccw_enp1
-value=1f
-m=1}
-C {lab_pin.sym} 1040 450 0 0 {name=l20_0 sig_type=std_logic lab=enp1}
-C {lab_pin.sym} 1040 510 0 0 {name=l20_1 sig_type=std_logic lab=vss}
-T {stack net} 1100 520 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1560 480 0 0 {name=Ccw_enp2
-value=1f
-m=1}
-C {lab_pin.sym} 1560 450 0 0 {name=l21_0 sig_type=std_logic lab=enp2}
-C {lab_pin.sym} 1560 510 0 0 {name=l21_1 sig_type=std_logic lab=vss}
-T {stack net} 1620 520 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2080 480 0 0 {name=Ccw_enm1
-value=1f
-m=1}
-C {lab_pin.sym} 2080 450 0 0 {name=l22_0 sig_type=std_logic lab=enm1}
-C {lab_pin.sym} 2080 510 0 0 {name=l22_1 sig_type=std_logic lab=vss}
-T {stack net} 2140 520 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2600 480 0 0 {name=Ccw_enm2
-value=1f
-m=1}
-C {lab_pin.sym} 2600 450 0 0 {name=l23_0 sig_type=std_logic lab=enm2}
-C {lab_pin.sym} 2600 510 0 0 {name=l23_1 sig_type=std_logic lab=vss}
-T {stack net} 2660 520 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} -540 -130 0 1 {name=l0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -540 90 0 0 {name=l1 sig_type=std_logic lab=vss}
+C {lab_wire.sym} -500 -20 0 0 {name=l2 sig_type=std_logic lab=nqb}
+C {lab_pin.sym} -420 40 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -690 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 -690 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 -690 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 -410 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 300 -470 0 0 {name=l8 sig_type=std_logic lab=enp1}
+C {lab_pin.sym} 260 -250 0 0 {name=l9 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 300 -310 0 0 {name=l10 sig_type=std_logic lab=enp2}
+C {lab_pin.sym} 340 -150 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 30 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 190 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 300 130 0 0 {name=l14 sig_type=std_logic lab=enm1}
+C {lab_pin.sym} 260 350 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 300 290 0 0 {name=l16 sig_type=std_logic lab=enm2}
+C {lab_pin.sym} 20 570 0 0 {name=l17 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 570 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 570 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 760 -520 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 600 -580 0 0 {name=l21 sig_type=std_logic lab=enpb}
+C {lab_pin.sym} 760 520 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 600 460 0 0 {name=l23 sig_type=std_logic lab=enm}
+C {lab_pin.sym} 930 -60 0 1 {name=l24 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 930 60 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1080 60 0 0 {name=l26 sig_type=std_logic lab=vss}
+T {one gate load} -690 -106 0 0 0.2 0.2 {layer=8}
+T {one gate load} -690 54 0 0 0.2 0.2 {layer=8}
+T {wire load} -405 32 0 0 0.2 0.2 {layer=8}
+T {NAND3 pull-up} 30 -604 0 0 0.2 0.2 {layer=8}
+T {NAND3 pull-up} 190 -604 0 0 0.2 0.2 {layer=8}
+T {NAND3 pull-up} 350 -604 0 0 0.2 0.2 {layer=8}
+T {three-stack pull-down into the PMOS switch gate} 425 -526 0 0 0.2 0.2 {layer=8}
+T {three-stack pull-down into the PMOS switch gate} 425 -366 0 0 0.2 0.2 {layer=8}
+T {three-stack pull-down into the PMOS switch gate} 425 -206 0 0 0.2 0.2 {layer=8}
+T {stack net} 190 -446 0 0 0.2 0.2 {layer=8}
+T {stack net} 190 -286 0 0 0.2 0.2 {layer=8}
+T {three-stack pull-up into the NMOS switch gate} 425 74 0 0 0.2 0.2 {layer=8}
+T {three-stack pull-up into the NMOS switch gate} 425 234 0 0 0.2 0.2 {layer=8}
+T {three-stack pull-up into the NMOS switch gate} 425 394 0 0 0.2 0.2 {layer=8}
+T {stack net} 190 154 0 0 0.2 0.2 {layer=8}
+T {stack net} 190 314 0 0 0.2 0.2 {layer=8}
+T {NOR3 pull-down} 30 556 0 0 0.2 0.2 {layer=8}
+T {NOR3 pull-down} 190 556 0 0 0.2 0.2 {layer=8}
+T {NOR3 pull-down} 350 556 0 0 0.2 0.2 {layer=8}
+T {wire load} 775 -528 0 0 0.2 0.2 {layer=8}
+T {wire load} 775 512 0 0 0.2 0.2 {layer=8}
+T {about 1.4 kOhm at 0.75 V, ss_cold} 1005 -126 0 0 0.2 0.2 {layer=8}
+T {about 1.0 kOhm at 0.35 V, ss_cold} 1005 114 0 0 0.2 0.2 {layer=8}
+T {wire load} 1095 52 0 0 0.2 0.2 {layer=8}
