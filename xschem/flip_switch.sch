@@ -4,220 +4,278 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p0 lab=cap}
-C {iopin.sym} -400 40 0 0 {name=p1 lab=out}
-C {iopin.sym} -400 80 0 0 {name=p2 lab=top}
-C {iopin.sym} -400 120 0 0 {name=p3 lab=vx}
-C {iopin.sym} -400 160 0 0 {name=p4 lab=phi2}
-C {iopin.sym} -400 200 0 0 {name=p5 lab=phi2b}
-C {iopin.sym} -400 240 0 0 {name=p6 lab=phi1a}
-C {iopin.sym} -400 280 0 0 {name=p7 lab=phi1ab}
-C {iopin.sym} -400 320 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -400 360 0 0 {name=p9 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cboot
+N 0 -240 0 -70 {lab=btop}
+N 0 -10 0 160 {lab=bbot}
+N 0 -300 0 -240 {lab=btop}
+N 0 -380 0 -360 {lab=vdd}
+N 0 -330 10 -330 {lab=btop}
+N 10 -330 10 -300 {lab=btop}
+N 0 -300 10 -300 {lab=btop}
+N 0 160 0 250 {lab=bbot}
+N 0 310 0 330 {lab=vss}
+N 0 280 10 280 {lab=vss}
+N 10 280 10 310 {lab=vss}
+N 0 310 10 310 {lab=vss}
+N -400 -330 -40 -330 {lab=gate}
+N -400 -330 -400 540 {lab=gate}
+N -520 280 -40 280 {lab=phi2b}
+N 0 -240 120 -240 {lab=btop}
+N 120 -240 1320 -240 {lab=btop}
+N 0 160 120 160 {lab=bbot}
+N 120 160 280 160 {lab=bbot}
+N 280 160 780 160 {lab=bbot}
+N 780 160 900 160 {lab=bbot}
+N 280 -180 280 -160 {lab=vdd}
+N 280 -130 290 -130 {lab=vdd}
+N 290 -160 290 -130 {lab=vdd}
+N 280 -160 290 -160 {lab=vdd}
+N 280 90 280 160 {lab=bbot}
+N 280 60 290 60 {lab=vss}
+N 290 60 290 105 {lab=vss}
+N 780 90 780 160 {lab=bbot}
+N 780 60 790 60 {lab=vss}
+N 790 60 790 105 {lab=vss}
+N 280 -100 280 -40 {lab=x}
+N 280 -40 280 30 {lab=x}
+N 280 -40 640 -40 {lab=x}
+N 640 -40 780 -40 {lab=x}
+N 780 -40 780 30 {lab=x}
+N 780 -40 1240 -40 {lab=x}
+N 1240 -170 1240 -40 {lab=x}
+N 1240 -170 1280 -170 {lab=x}
+N -520 -440 220 -440 {lab=phi2}
+N 220 -440 220 -130 {lab=phi2}
+N 220 -130 240 -130 {lab=phi2}
+N 220 -130 220 60 {lab=phi2}
+N 220 60 240 60 {lab=phi2}
+N 720 60 740 60 {lab=gate}
+N 720 60 720 540 {lab=gate}
+N 1320 -240 1320 -200 {lab=btop}
+N 1320 -170 1330 -170 {lab=btop}
+N 1330 -200 1330 -170 {lab=btop}
+N 1320 -200 1330 -200 {lab=btop}
+N 1320 -140 1320 340 {lab=gate}
+N 1320 340 1320 540 {lab=gate}
+N 1320 540 1320 620 {lab=gate}
+N 1320 680 1320 700 {lab=goff}
+N 1320 700 1320 760 {lab=goff}
+N -520 790 1280 790 {lab=phi2b}
+N -520 280 -520 790 {lab=phi2b}
+N 1320 820 1320 840 {lab=vss}
+N 1320 650 1330 650 {lab=vss}
+N 1330 650 1330 790 {lab=vss}
+N 1330 790 1330 820 {lab=vss}
+N 1320 820 1330 820 {lab=vss}
+N 1320 790 1330 790 {lab=vss}
+N 1180 700 1320 700 {lab=goff}
+N -400 540 160 540 {lab=gate}
+N 160 540 720 540 {lab=gate}
+N 720 540 840 540 {lab=gate}
+N 840 540 1320 540 {lab=gate}
+N 900 160 900 310 {lab=bbot}
+N 840 340 860 340 {lab=gate}
+N 840 340 840 540 {lab=gate}
+N 900 340 910 340 {lab=vss}
+N 910 295 910 340 {lab=vss}
+N 1320 340 1480 340 {lab=gate}
+N 1520 340 1530 340 {lab=vss}
+N 1530 340 1530 385 {lab=vss}
+N 900 370 900 460 {lab=out}
+N 900 460 1520 460 {lab=out}
+N 1520 370 1520 460 {lab=out}
+N 1520 460 1900 460 {lab=out}
+N 1900 460 2000 460 {lab=out}
+N 1520 40 1520 310 {lab=cap}
+N 1520 40 1900 40 {lab=cap}
+N 1900 40 2000 40 {lab=cap}
+N 1360 1020 1480 1020 {lab=phi1ab}
+N 1520 940 1520 990 {lab=top}
+N 1520 940 1660 940 {lab=top}
+N 1660 940 1660 1120 {lab=top}
+N 1520 1020 1530 1020 {lab=vss}
+N 1530 975 1530 1020 {lab=vss}
+N 1360 1220 1480 1220 {lab=phi1a}
+N 1520 1050 1520 1120 {lab=top}
+N 1520 1120 1520 1190 {lab=top}
+N 1520 1120 1660 1120 {lab=top}
+N 1660 1120 1900 1120 {lab=top}
+N 1900 1120 2000 1120 {lab=top}
+N 1520 1250 1520 1300 {lab=vx}
+N 1520 1300 1900 1300 {lab=vx}
+N 1900 1300 2000 1300 {lab=vx}
+N 1520 1220 1530 1220 {lab=vss}
+N 1530 1175 1530 1220 {lab=vss}
+C {iopin.sym} 2000 40 0 0 {name=p0 lab=cap}
+C {iopin.sym} 2000 460 0 0 {name=p1 lab=out}
+C {iopin.sym} 2000 1120 0 0 {name=p2 lab=top}
+C {iopin.sym} 2000 1300 0 0 {name=p3 lab=vx}
+C {ipin.sym} -520 -440 0 0 {name=p4 lab=phi2}
+C {ipin.sym} -520 280 0 0 {name=p5 lab=phi2b}
+C {ipin.sym} 1360 1220 0 0 {name=p6 lab=phi1a}
+C {ipin.sym} 1360 1020 0 0 {name=p7 lab=phi1ab}
+C {iopin.sym} -520 -600 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -520 -560 0 0 {name=p9 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 -40 0 0 {name=Cboot
 model=cap_cmim
 spiceprefix=X
 w=16u
 l=16u
 m=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l0_0 sig_type=std_logic lab=btop}
-C {lab_pin.sym} 0 30 0 0 {name=l0_1 sig_type=std_logic lab=bbot}
-T {384 fF against about 40 fF on the gate keeps Vgs near 0.9 vdd} 60 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=Mchgn
-model=sg13_lv_nmos
-spiceprefix=X
-w=1u
-l=0.13u
-ng=1
-m=1}
-C {lab_pin.sym} 540 -30 0 0 {name=l1_0 sig_type=std_logic lab=bbot}
-C {lab_pin.sym} 500 0 0 1 {name=l1_1 sig_type=std_logic lab=phi2b}
-C {lab_pin.sym} 540 30 0 0 {name=l1_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 0 0 0 {name=l1_3 sig_type=std_logic lab=vss}
-T {recharges the bottom plate within a few ns} 580 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=Mchgp
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -330 0 0 {name=Mchgp
 model=sg13_lv_pmos
 spiceprefix=X
 w=2u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 1060 30 0 0 {name=l2_0 sig_type=std_logic lab=btop}
-C {lab_pin.sym} 1020 0 0 1 {name=l2_1 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1060 -30 0 0 {name=l2_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 0 0 0 {name=l2_3 sig_type=std_logic lab=btop}
-T {recharges 384 fF within a few ns} 1100 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=Moffc
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 280 0 0 {name=Mchgn
 model=sg13_lv_nmos
 spiceprefix=X
 w=1u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 1580 -30 0 0 {name=l3_0 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1540 0 0 1 {name=l3_1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 30 0 0 {name=l3_2 sig_type=std_logic lab=goff}
-C {lab_pin.sym} 1580 0 0 0 {name=l3_3 sig_type=std_logic lab=vss}
-T {cascode, keeps the pull-down below 1.3 V across} 1620 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=Moff
-model=sg13_lv_nmos
-spiceprefix=X
-w=1u
-l=0.13u
-ng=1
+C {capa.sym} 120 -210 0 0 {name=Ccw_btop
+value=3f
 m=1}
-C {lab_pin.sym} 2100 -30 0 0 {name=l4_0 sig_type=std_logic lab=goff}
-C {lab_pin.sym} 2060 0 0 1 {name=l4_1 sig_type=std_logic lab=phi2b}
-C {lab_pin.sym} 2100 30 0 0 {name=l4_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2100 0 0 0 {name=l4_3 sig_type=std_logic lab=vss}
-T {gate to vss within 1 ns} 2140 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=Mxup
+C {capa.sym} 120 190 0 0 {name=Ccw_bbot
+value=3f
+m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -130 0 0 {name=Mxup
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.5u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 2620 30 0 0 {name=l5_0 sig_type=std_logic lab=x}
-C {lab_pin.sym} 2580 0 0 1 {name=l5_1 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 2620 -30 0 0 {name=l5_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2620 0 0 0 {name=l5_3 sig_type=std_logic lab=vdd}
-T {holds the gate PMOS off while phi2 is low} 2660 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=Mxon
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 60 0 0 {name=Mxon
 model=sg13_lv_nmos
 spiceprefix=X
 w=1u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 20 130 0 0 {name=l6_0 sig_type=std_logic lab=x}
-C {lab_pin.sym} -20 160 0 1 {name=l6_1 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 20 190 0 0 {name=l6_2 sig_type=std_logic lab=bbot}
-C {lab_pin.sym} 20 160 0 0 {name=l6_3 sig_type=std_logic lab=vss}
-T {starts the gate PMOS while the bottom plate is still low} 60 200 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 160 0 0 {name=Mxhold
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 60 0 0 {name=Mxhold
 model=sg13_lv_nmos
 spiceprefix=X
 w=1u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 540 130 0 0 {name=l7_0 sig_type=std_logic lab=x}
-C {lab_pin.sym} 500 160 0 1 {name=l7_1 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 540 190 0 0 {name=l7_2 sig_type=std_logic lab=bbot}
-C {lab_pin.sym} 540 160 0 0 {name=l7_3 sig_type=std_logic lab=vss}
-T {keeps the gate PMOS on once the gate is high} 580 200 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 160 0 0 {name=Mgate
+C {capa.sym} 640 -10 0 0 {name=Ccw_x
+value=3f
+m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -170 0 0 {name=Mgate
 model=sg13_lv_pmos
 spiceprefix=X
 w=2u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 1060 190 0 0 {name=l8_0 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1020 160 0 1 {name=l8_1 sig_type=std_logic lab=x}
-C {lab_pin.sym} 1060 130 0 0 {name=l8_2 sig_type=std_logic lab=btop}
-C {lab_pin.sym} 1060 160 0 0 {name=l8_3 sig_type=std_logic lab=btop}
-T {top plate onto the gate} 1100 200 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 160 0 0 {name=Min
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 650 0 0 {name=Moffc
+model=sg13_lv_nmos
+spiceprefix=X
+w=1u
+l=0.13u
+ng=1
+m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 790 0 0 {name=Moff
+model=sg13_lv_nmos
+spiceprefix=X
+w=1u
+l=0.13u
+ng=1
+m=1}
+C {capa.sym} 1180 730 0 0 {name=Ccw_goff
+value=1f
+m=1}
+C {capa.sym} 160 570 0 0 {name=Ccw_gate
+value=4f
+m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 340 0 0 {name=Min
 model=sg13_lv_nmos
 spiceprefix=X
 w=2u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 1580 130 0 0 {name=l9_0 sig_type=std_logic lab=bbot}
-C {lab_pin.sym} 1540 160 0 1 {name=l9_1 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1580 190 0 0 {name=l9_2 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1580 160 0 0 {name=l9_3 sig_type=std_logic lab=vss}
-T {bottom plate to the output, the bootstrap reference} 1620 200 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 160 0 0 {name=Mflip
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 340 0 0 {name=Mflip
 model=sg13_lv_nmos
 spiceprefix=X
 w=16u
 l=0.13u
 ng=8
 m=1}
-C {lab_pin.sym} 2100 130 0 0 {name=l10_0 sig_type=std_logic lab=cap}
-C {lab_pin.sym} 2060 160 0 1 {name=l10_1 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 2100 190 0 0 {name=l10_2 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2100 160 0 0 {name=l10_3 sig_type=std_logic lab=vss}
-T {91 Ohm at 0.75 V, ss_cold, 46 ps into 500 fF} 2140 200 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 160 0 0 {name=Mtop
-model=sg13_lv_nmos
-spiceprefix=X
-w=4u
-l=0.13u
-ng=2
+C {capa.sym} 1900 490 0 0 {name=Ccw_out
+value=8f
 m=1}
-C {lab_pin.sym} 2620 130 0 0 {name=l11_0 sig_type=std_logic lab=top}
-C {lab_pin.sym} 2580 160 0 1 {name=l11_1 sig_type=std_logic lab=phi1a}
-C {lab_pin.sym} 2620 190 0 0 {name=l11_2 sig_type=std_logic lab=vx}
-C {lab_pin.sym} 2620 160 0 0 {name=l11_3 sig_type=std_logic lab=vss}
-T {about 0.7 kOhm at 0.3 V, ss_cold, 1.6 ns into 2.3 pF} 2660 200 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=Mdummy
+C {capa.sym} 1900 70 0 0 {name=Ccw_cap
+value=6f
+m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1020 0 0 {name=Mdummy
 model=sg13_lv_nmos
 spiceprefix=X
 w=2u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 20 290 0 0 {name=l12_0 sig_type=std_logic lab=top}
-C {lab_pin.sym} -20 320 0 1 {name=l12_1 sig_type=std_logic lab=phi1ab}
-C {lab_pin.sym} 20 350 0 0 {name=l12_2 sig_type=std_logic lab=top}
-C {lab_pin.sym} 20 320 0 0 {name=l12_3 sig_type=std_logic lab=vss}
-T {half of the top-plate switch, cancels its channel charge} 60 360 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 520 320 0 0 {name=Ccw_gate
-value=4f
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1220 0 0 {name=Mtop
+model=sg13_lv_nmos
+spiceprefix=X
+w=4u
+l=0.13u
+ng=2
 m=1}
-C {lab_pin.sym} 520 290 0 0 {name=l13_0 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 520 350 0 0 {name=l13_1 sig_type=std_logic lab=vss}
-T {wire load} 580 360 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1040 320 0 0 {name=Ccw_out
+C {capa.sym} 1900 1150 0 0 {name=Ccw_top
 value=8f
 m=1}
-C {lab_pin.sym} 1040 290 0 0 {name=l14_0 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1040 350 0 0 {name=l14_1 sig_type=std_logic lab=vss}
-T {wire load, output route} 1100 360 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1560 320 0 0 {name=Ccw_cap
+C {capa.sym} 1900 1330 0 0 {name=Ccw_vx
 value=6f
 m=1}
-C {lab_pin.sym} 1560 290 0 0 {name=l15_0 sig_type=std_logic lab=cap}
-C {lab_pin.sym} 1560 350 0 0 {name=l15_1 sig_type=std_logic lab=vss}
-T {wire load, joined feedback plates} 1620 360 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2080 320 0 0 {name=Ccw_top
-value=8f
-m=1}
-C {lab_pin.sym} 2080 290 0 0 {name=l16_0 sig_type=std_logic lab=top}
-C {lab_pin.sym} 2080 350 0 0 {name=l16_1 sig_type=std_logic lab=vss}
-T {wire load, summing node route} 2140 360 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2600 320 0 0 {name=Ccw_vx
-value=6f
-m=1}
-C {lab_pin.sym} 2600 290 0 0 {name=l17_0 sig_type=std_logic lab=vx}
-C {lab_pin.sym} 2600 350 0 0 {name=l17_1 sig_type=std_logic lab=vss}
-T {wire load} 2660 360 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 0 480 0 0 {name=Ccw_btop
-value=3f
-m=1}
-C {lab_pin.sym} 0 450 0 0 {name=l18_0 sig_type=std_logic lab=btop}
-C {lab_pin.sym} 0 510 0 0 {name=l18_1 sig_type=std_logic lab=vss}
-T {wire load} 60 520 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 520 480 0 0 {name=Ccw_bbot
-value=3f
-m=1}
-C {lab_pin.sym} 520 450 0 0 {name=l19_0 sig_type=std_logic lab=bbot}
-C {lab_pin.sym} 520 510 0 0 {name=l19_1 sig_type=std_logic lab=vss}
-T {wire load} 580 520 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1040 480 0 0 {name=Ccw_x
-value=3f
-m=1}
-C {lab_pin.sym} 1040 450 0 0 {name=l20_0 sig_type=std_logic lab=x}
-C {lab_pin.sym} 1040 510 0 0 {name=l20_1 sig_type=std_logic lab=vss}
-T {wire load} 1100 520 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1560 480 0 0 {name=Ccw_goff
-value=1f
-m=1}
-C {lab_pin.sym} 1560 450 0 0 {name=l21_0 sig_type=std_logic lab=goff}
-C {lab_pin.sym} 1560 510 0 0 {name=l21_1 sig_type=std_logic lab=vss}
-T {internal net} 1620 520 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 0 -380 0 1 {name=l0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 330 0 1 {name=l1 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 200 -240 0 0 {name=l2 sig_type=std_logic lab=btop}
+C {lab_wire.sym} 200 160 0 0 {name=l3 sig_type=std_logic lab=bbot}
+C {lab_pin.sym} 120 -180 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 220 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 -180 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 290 105 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 790 105 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 480 -40 0 0 {name=l9 sig_type=std_logic lab=x}
+C {lab_pin.sym} 640 20 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1320 200 0 1 {name=l11 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1280 650 0 0 {name=l12 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 840 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 760 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1260 700 0 0 {name=l15 sig_type=std_logic lab=goff}
+C {lab_pin.sym} 160 600 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 910 295 0 1 {name=l17 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1530 385 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1900 520 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1900 100 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1530 975 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1530 1175 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1900 1180 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1900 1360 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {384 fF against about 40 fF on the gate keeps Vgs near 0.9 vdd} -350 -76 0 0 0.2 0.2 {layer=8}
+T {recharges 384 fF within a few ns} 85 -336 0 0 0.2 0.2 {layer=8}
+T {recharges the bottom plate within a few ns} 85 274 0 0 0.2 0.2 {layer=8}
+T {wire load} 135 -188 0 0 0.2 0.2 {layer=8}
+T {wire load} 135 212 0 0 0.2 0.2 {layer=8}
+T {holds the gate PMOS off while phi2 is low} 365 -136 0 0 0.2 0.2 {layer=8}
+T {starts the gate PMOS while the bottom plate is still low} 365 54 0 0 0.2 0.2 {layer=8}
+T {keeps the gate PMOS on once the gate is high} 865 54 0 0 0.2 0.2 {layer=8}
+T {wire load} 655 12 0 0 0.2 0.2 {layer=8}
+T {top plate onto the gate} 1405 -176 0 0 0.2 0.2 {layer=8}
+T {cascode, keeps the pull-down below 1.3 V across} 1405 644 0 0 0.2 0.2 {layer=8}
+T {gate to vss within 1 ns} 1405 784 0 0 0.2 0.2 {layer=8}
+T {internal net} 1070 714 0 0 0.2 0.2 {layer=8}
+T {wire load} 175 592 0 0 0.2 0.2 {layer=8}
+T {bottom plate to the output, the bootstrap reference} 985 334 0 0 0.2 0.2 {layer=8}
+T {91 Ohm at 0.75 V, ss_cold, 46 ps into 500 fF} 1605 334 0 0 0.2 0.2 {layer=8}
+T {wire load, output route} 1915 512 0 0 0.2 0.2 {layer=8}
+T {wire load, joined feedback plates} 1915 92 0 0 0.2 0.2 {layer=8}
+T {half of the top-plate switch, cancels its channel charge} 1680 1014 0 0 0.2 0.2 {layer=8}
+T {about 0.7 kOhm at 0.3 V, ss_cold, 1.6 ns into 2.3 pF} 1605 1214 0 0 0.2 0.2 {layer=8}
+T {wire load, summing node route} 1915 1172 0 0 0.2 0.2 {layer=8}
+T {wire load} 1915 1352 0 0 0.2 0.2 {layer=8}
