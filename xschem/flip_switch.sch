@@ -22,34 +22,34 @@ N -520 280 -40 280 {lab=phi2b}
 N 0 -240 120 -240 {lab=btop}
 N 120 -240 1320 -240 {lab=btop}
 N 0 160 120 160 {lab=bbot}
-N 120 160 280 160 {lab=bbot}
-N 280 160 780 160 {lab=bbot}
-N 780 160 900 160 {lab=bbot}
-N 280 -180 280 -160 {lab=vdd}
-N 280 -130 290 -130 {lab=vdd}
-N 290 -160 290 -130 {lab=vdd}
-N 280 -160 290 -160 {lab=vdd}
-N 280 90 280 160 {lab=bbot}
-N 280 60 290 60 {lab=vss}
-N 290 60 290 105 {lab=vss}
-N 780 90 780 160 {lab=bbot}
-N 780 60 790 60 {lab=vss}
-N 790 60 790 105 {lab=vss}
-N 280 -100 280 -40 {lab=x}
-N 280 -40 280 30 {lab=x}
-N 280 -40 640 -40 {lab=x}
-N 640 -40 780 -40 {lab=x}
-N 780 -40 780 30 {lab=x}
-N 780 -40 1240 -40 {lab=x}
+N 120 160 340 160 {lab=bbot}
+N 340 160 820 160 {lab=bbot}
+N 820 160 900 160 {lab=bbot}
+N 340 -180 340 -160 {lab=vdd}
+N 340 -130 350 -130 {lab=vdd}
+N 350 -160 350 -130 {lab=vdd}
+N 340 -160 350 -160 {lab=vdd}
+N 340 90 340 160 {lab=bbot}
+N 340 60 350 60 {lab=vss}
+N 350 60 350 105 {lab=vss}
+N 820 90 820 160 {lab=bbot}
+N 820 60 830 60 {lab=vss}
+N 830 60 830 105 {lab=vss}
+N 340 -100 340 -40 {lab=x}
+N 340 -40 340 30 {lab=x}
+N 340 -40 680 -40 {lab=x}
+N 680 -40 820 -40 {lab=x}
+N 820 -40 820 30 {lab=x}
+N 820 -40 1240 -40 {lab=x}
 N 1240 -170 1240 -40 {lab=x}
 N 1240 -170 1280 -170 {lab=x}
-N -520 -440 220 -440 {lab=phi2}
-N 220 -440 220 -130 {lab=phi2}
-N 220 -130 240 -130 {lab=phi2}
-N 220 -130 220 60 {lab=phi2}
-N 220 60 240 60 {lab=phi2}
-N 720 60 740 60 {lab=gate}
-N 720 60 720 540 {lab=gate}
+N -520 -440 280 -440 {lab=phi2}
+N 280 -440 280 -130 {lab=phi2}
+N 280 -130 300 -130 {lab=phi2}
+N 280 -130 280 60 {lab=phi2}
+N 280 60 300 60 {lab=phi2}
+N 760 60 780 60 {lab=gate}
+N 760 60 760 540 {lab=gate}
 N 1320 -240 1320 -200 {lab=btop}
 N 1320 -170 1330 -170 {lab=btop}
 N 1330 -200 1330 -170 {lab=btop}
@@ -69,8 +69,8 @@ N 1320 820 1330 820 {lab=vss}
 N 1320 790 1330 790 {lab=vss}
 N 1180 700 1320 700 {lab=goff}
 N -400 540 160 540 {lab=gate}
-N 160 540 720 540 {lab=gate}
-N 720 540 840 540 {lab=gate}
+N 160 540 760 540 {lab=gate}
+N 760 540 840 540 {lab=gate}
 N 840 540 1320 540 {lab=gate}
 N 900 160 900 310 {lab=bbot}
 N 840 340 860 340 {lab=gate}
@@ -141,28 +141,28 @@ m=1}
 C {capa.sym} 120 190 0 0 {name=Ccw_bbot
 value=3f
 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 -130 0 0 {name=Mxup
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -130 0 0 {name=Mxup
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.5u
 l=0.13u
 ng=1
 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 60 0 0 {name=Mxon
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 60 0 0 {name=Mxon
 model=sg13_lv_nmos
 spiceprefix=X
 w=1u
 l=0.13u
 ng=1
 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 60 0 0 {name=Mxhold
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=Mxhold
 model=sg13_lv_nmos
 spiceprefix=X
 w=1u
 l=0.13u
 ng=1
 m=1}
-C {capa.sym} 640 -10 0 0 {name=Ccw_x
+C {capa.sym} 680 -10 0 0 {name=Ccw_x
 value=3f
 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -170 0 0 {name=Mgate
@@ -238,11 +238,11 @@ C {lab_wire.sym} 200 -240 0 0 {name=l2 sig_type=std_logic lab=btop}
 C {lab_wire.sym} 200 160 0 0 {name=l3 sig_type=std_logic lab=bbot}
 C {lab_pin.sym} 120 -180 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 220 0 0 {name=l5 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 280 -180 0 1 {name=l6 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 290 105 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 790 105 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 480 -40 0 0 {name=l9 sig_type=std_logic lab=x}
-C {lab_pin.sym} 640 20 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 -180 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 350 105 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 830 105 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 540 -40 0 0 {name=l9 sig_type=std_logic lab=x}
+C {lab_pin.sym} 680 20 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 1320 200 0 1 {name=l11 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1280 650 0 0 {name=l12 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 840 0 1 {name=l13 sig_type=std_logic lab=vss}
@@ -262,10 +262,10 @@ T {recharges 384 fF within a few ns} 85 -336 0 0 0.2 0.2 {layer=8}
 T {recharges the bottom plate within a few ns} 85 274 0 0 0.2 0.2 {layer=8}
 T {wire load} 135 -188 0 0 0.2 0.2 {layer=8}
 T {wire load} 135 212 0 0 0.2 0.2 {layer=8}
-T {holds the gate PMOS off while phi2 is low} 365 -136 0 0 0.2 0.2 {layer=8}
-T {starts the gate PMOS while the bottom plate is still low} 365 54 0 0 0.2 0.2 {layer=8}
-T {keeps the gate PMOS on once the gate is high} 865 54 0 0 0.2 0.2 {layer=8}
-T {wire load} 655 12 0 0 0.2 0.2 {layer=8}
+T {holds the gate PMOS off while phi2 is low} 425 -136 0 0 0.2 0.2 {layer=8}
+T {starts the gate PMOS while the bottom plate is still low} 425 54 0 0 0.2 0.2 {layer=8}
+T {keeps the gate PMOS on once the gate is high} 905 54 0 0 0.2 0.2 {layer=8}
+T {wire load} 695 12 0 0 0.2 0.2 {layer=8}
 T {top plate onto the gate} 1405 -176 0 0 0.2 0.2 {layer=8}
 T {cascode, keeps the pull-down below 1.3 V across} 1405 644 0 0 0.2 0.2 {layer=8}
 T {gate to vss within 1 ns} 1405 784 0 0 0.2 0.2 {layer=8}
