@@ -85,7 +85,7 @@ def read_netlist(path):
 
 
 def compare(before, after):
-    """Returns (differences, renamed nets, notes); empty differences mean the same circuit."""
+    """Differences, renamed internal nets and port direction notes. No differences means the same circuit."""
     differences, notes = [], []
     old, new = before["subckt"], after["subckt"]
     if old["name"] != new["name"]:
@@ -102,7 +102,7 @@ def compare(before, after):
     for name in sorted(set(after["devices"]) - set(before["devices"])):
         differences.append(f"{name} only after")
 
-    # Ports and global nets keep their names; every internal net maps one to one.
+    # Ports and global nets keep their names, and every internal net maps one to one.
     fixed = set(old["ports"]) | GLOBAL_NETS
     forward, backward = {}, {}
     for name in sorted(set(before["devices"]) & set(after["devices"])):
