@@ -28,7 +28,11 @@ Cdlb dlb 0 60f
 Cph2o ph2o 0 100f
 Cph2ao ph2ao 0 100f
 
-.option method=gear reltol=1e-4
+* The phases start parked, as run low holds them. Without this, gmin stepping
+* fails at ff_hot.
+.nodeset v(phi1)=0 v(phi1b)={vdd} v(phi1a)={vdd} v(phi1ab)=0 v(phi2)=0 v(phi2b)={vdd} v(phi2a)=0
++ v(phi2ab)={vdd} v(clkc)=0 v(clkcb)={vdd} v(dl)=0 v(dlb)={vdd} v(ph2o)=0 v(ph2ao)=0
+.option method=gear reltol=1e-4 rshunt=1e10
 .control
 set num_threads=1
 save v(vdd) v(phi1) v(phi1b) v(phi1a) v(phi1ab) v(phi2) v(phi2b) v(phi2a) v(phi2ab) v(clkc) v(clkcb) v(dl) v(dlb) v(ph2o) v(ph2ao) i(vdd)

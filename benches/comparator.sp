@@ -83,7 +83,10 @@ Xi4 y4 d4 vbench 0 sg13g2_inv_1
 Xi5 y5 d5 vbench 0 sg13g2_inv_1
 Xi6 y6 d6 vbench 0 sg13g2_inv_1
 
-.option method=gear reltol=1e-4
+* The output latches start with d low. With q and qb both low before the first
+* hold, each latch also has a metastable operating point, which Newton can reach.
+.nodeset v(d0)=0 v(d1)=0 v(d2)=0 v(d3)=0 v(d4)=0 v(d5)=0 v(d6)=0
+.option method=gear reltol=1e-4 rshunt=1e10
 
 .control
 set num_threads=1

@@ -43,7 +43,10 @@ Cq3 q3 0 10f
 Cqb3 qb3 0 10f
 Xi3 y3 d3 vbench 0 sg13g2_inv_1
 
-.option method=gear reltol=1e-4
+* The output latch starts with d low. With q and qb both low before the first
+* hold, it also has a metastable operating point, which Newton can reach.
+.nodeset v(d3)=0
+.option method=gear reltol=1e-4 rshunt=1e10
 
 .control
 set num_threads=1

@@ -56,7 +56,7 @@ Xcmp3 vin gate phiab vdd comparator_input
 Xcmp4 vin gate phiab vdd comparator_input
 Xcmp5 vin gate phiab vdd comparator_input
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e10
 .control
 set num_threads=1
 save v(src) v(vin) v(fp) v(top) v(xcmp0.bottom) v(xcmp0.top) v(gate) v(vdd) i(vdd)

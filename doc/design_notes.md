@@ -271,3 +271,21 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   rppd and MIM of the dl RC, so it follows the passive corner more than the devices. The rppd is now 130 um
   instead of 140 um, which centres the spread in its window: 8.52 ns at ss_bcs, 13.47 ns at ff_wcs, and 9.44
   to 11.54 ns over the three corners (``signoff sim sweeps/metmdac_sweeps.toml clockgen`` at five corners).
+
+## Operating points of the block benches
+
+- **Block benches started from the transient operating point.** The comparator bench at ss_cold, the first
+  run of each comparator_offset sample and switch_track at ss_cold failed gmin and source stepping, and
+  ngspice fell back to its transient operating point, in which a latch can start metastable. The clock
+  generator benches needed source stepping at tt and ff_hot. The comparator's plates and stack nodes behind
+  open switches have no DC path, and neither have the switch bench's plates in hold. The decks now carry
+  the stage decks' 10 GOhm shunt on every node (rshunt), and the comparator and switch decks then converge
+  without stepping at every corner. With the shunts alone, every comparator's output latch settled at its
+  metastable point at ff_hot (d and dn at 0.68 V), because both NOR inputs q and qb are low before the
+  first hold, and the clock generator at ff_hot still needed source stepping. The comparator decks now set
+  d low with a nodeset, and the clock generator decks set the parked phases, after which gmin stepping
+  converges at every corner. The comparator bench's first conversion at ff_hot (+51 mV on the +50 mV
+  comparator, whose trip lies 2.25 mV higher there) now decides low in 2.77 ns where it decided high in
+  2.41 ns, so comparator_wrong reads 3 at ff_hot and the decision time row reads 2.77 ns there
+  (``comparator`` bench). The other rows moved by at most one bisection step (0.12 mV on one offset
+  sample) and 0.024 ns (sampling skew at ss_cold, 0.444 to 0.468 ns).
