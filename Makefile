@@ -82,6 +82,8 @@ solver-sweep: all
 
 # CROSSINGS
 # Each block's shortest bench at the crossings that the ranges allow, outside CI.
+# Slow devices and passives at 85 C and the low supply are the slowest case for
+# settling, so the stage bench runs there too.
 CROSSING_BENCHES := ota_gbw loop switch_ron clockgen comparator
 
 crossings: all
@@ -92,7 +94,10 @@ crossings: all
 	  -j $(SWEEP_JOBS) --out build/sweeps/fast_low > build/sweeps/fast_low.log 2>&1
 	-signoff sim sweeps/metmdac_sweeps.toml $(CROSSING_BENCHES) --corner ss_bcs,ff_wcs \
 	  -j $(SWEEP_JOBS) --out build/sweeps/passives > build/sweeps/passives.log 2>&1
-	@grep -h "^row" build/sweeps/slow_high.log build/sweeps/fast_low.log build/sweeps/passives.log
+	-signoff sim sweeps/metmdac_sweeps.toml $(CROSSING_BENCHES) stage --corner ss_cold --at temp=85 \
+	  -j $(SWEEP_JOBS) --out build/sweeps/slow_hot > build/sweeps/slow_hot.log 2>&1
+	@grep -h "^row" build/sweeps/slow_high.log build/sweeps/fast_low.log build/sweeps/passives.log \
+	  build/sweeps/slow_hot.log
 
 # CHECKS
 test: all pytest signoff pending
