@@ -84,7 +84,6 @@ def test_hold_waveform(run):
 def test_centred_sample(run):
     sample = monte_carlo(run)[0]
     assert sample["brackets_mv"] == pytest.approx(np.array([[-40.0, 40.0]] * 6), abs=1e-3)
-    assert sample["trips_mv"] == pytest.approx([0.0] * 6, abs=1e-3)
     assert sample["bounds_mv"] == pytest.approx([360.0] * 6, abs=1e-3)
     assert sample["residue_peak_mv"] == pytest.approx(380.0, abs=1e-3)
 
@@ -97,8 +96,6 @@ def test_outward_sample(run):
     expected[3] = [40.0, 60.0]
     expected[4] = [-20.0, 40.0]
     assert sample["brackets_mv"] == pytest.approx(expected, abs=1e-3)
-    assert sample["trips_mv"][3] == pytest.approx(50.0, abs=1e-3)
-    assert sample["trips_mv"][4] == pytest.approx(10.0, abs=1e-3)
     assert sample["bounds_mv"][3] == pytest.approx(440.0, abs=1e-3)
     assert sample["residue_peak_mv"] == pytest.approx(440.0, abs=1e-3)
 

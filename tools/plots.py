@@ -116,12 +116,11 @@ def sample_folders(run, corner, samples):
 
 
 def read_sample(folder):
-    """Trip bracket and offset of each comparator against its threshold, and the residue bounds, in mV."""
+    """Trip bracket of each comparator against its threshold, and the residue bounds, in mV."""
     vdd = run_vdd(folder)
     result = mismatch_measure.measure(stage.read_record(folder / "mismatch.txt"), vdd)
     return dict(
         brackets_mv=np.array(result["trip_brackets"]) * 1e3,
-        trips_mv=np.array(result["trip_offsets"]) * 1e3,
         bounds_mv=np.array(result["trip_bounds"]) * 1e3,
         residue_peak_mv=result["residue_peak_mv"],
     )
@@ -232,11 +231,9 @@ def plot_monte_carlo(samples):
         x = numbers + (comparator - 2.5) * spread
         low = np.array([s["brackets_mv"][comparator][0] for s in samples])
         high = np.array([s["brackets_mv"][comparator][1] for s in samples])
-        trip = np.array([s["trips_mv"][comparator] for s in samples])
         colour = COMPARATOR_COLOURS[comparator]
         top.vlines(x, low, high, color=colour, linewidth=2.2,
                    label=f"{stage.THRESHOLDS[comparator] * 1e3:+.0f} mV")
-        top.plot(x, trip, "_", color="black", markersize=6)
     top.axhline(0, color="black", linewidth=0.8)
     edges = np.array([s["brackets_mv"] for s in samples])
     low, high = edges.min(), edges.max()
@@ -252,7 +249,7 @@ def plot_monte_carlo(samples):
 
     top.set_ylabel("trip point - threshold (mV)")
     top.set_title(f"Mismatch bench, {MISMATCH_CORNER}: trip point brackets and residue bound")
-    top.legend(title="comparator threshold (bar: bracket, tick: midpoint)", loc="upper center", fontsize=7,
+    top.legend(title="comparator threshold (bar: the bracket that holds its trip)", loc="upper center", fontsize=7,
                title_fontsize=7, ncol=6)
     top.grid(True, axis="y", alpha=0.3)
     bottom.set_xlabel("Monte Carlo sample")
