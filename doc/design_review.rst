@@ -194,9 +194,9 @@ such items stand in ``signoff/pending``.
      - The leaves were grids of devices written from device lists, so each leaf had two sources and no
        circuit could be read from it.
      - Minor
-     - The xschem schematics are the only sources. ota and cap_array are redrawn by signal flow; the other
-       leaves keep their placement for now.
-     - Reading the schematics. Pending: the other eight leaves redrawn by signal flow.
+     - The xschem schematics are the only sources. Every leaf but clockgen is redrawn by signal flow, and
+       ``tools/netlist_compare.py`` shows each redrawn netlist to be the same circuit with the same net names.
+     - Reading the schematics. Pending: clockgen redrawn by signal flow.
    * - V4
      - Benches that no row read (``switch_track``, ``clockgen_stop``) never ran in CI, so the S2 evidence
        never ran.
@@ -212,6 +212,20 @@ such items stand in ``signoff/pending``.
        breakpoints, which took two thirds of the points of a cycle.
      - The CPU and wall time of the CI run, recorded in the README.
 
+   * - V6
+     - With slow devices and passives at 85 C and 1.08 V the OTA's unity-gain frequency is 82.4 MHz, under
+       the project's 90 MHz row, and none of the three corners covers that case.
+     - Minor
+     - The case joins the crossings, with the stage bench. The stage converts 24 of 24 there with 0.216 mV,
+       so settling holds; the drawn OTA is kept and the row stands in ``signoff/pending`` with the stage's
+       figure.
+     - ``make crossings`` (``doc/crossings.md``).
+   * - V7
+     - The planted circuit fault reran the 25-cycle stage bench at tt alone after the rows, 15 minutes of CI.
+     - Minor
+     - A flash bench of seven conversions with the clock generator and samplers, row flash_function at every
+       corner; crossed_taps fails it with one wrong bit at each corner, in about 100 s of one thread.
+     - The CI wall time recorded in the README.
    * - V8
      - The ideal residue already lies within 0.52 mV of the transistors, under the 0.8 mV of model_agreement,
        so a model with no parameters would pass, and parameters fitted on the comparison would prove nothing.
@@ -221,3 +235,17 @@ such items stand in ``signoff/pending``.
        with the ladder, the sampling skew, the array's ratio and the OTA. A project row holds the model's
        largest difference from the transistors to half the ideal stage's.
      - ``model`` bench, rows model_agreement and model_against_ideal at every corner.
+   * - V9
+     - The Monte Carlo report printed each trip as the midpoint of its bracket, and a trip offset peak that
+       was never measured.
+     - Minor
+     - The report prints the bracket that holds each trip; the unmeasured figure is gone, and the residue
+       bound is unchanged.
+     - The measurement's tests (bracket ends in both orders, short and garbled records).
+   * - V10
+     - The comparator at ss_cold, the comparator_offset samples and switch_track started from the transient
+       operating point, where a latch can start metastable.
+     - Serious
+     - A 10 GOhm shunt on every node, d set low in the comparator decks and the phases parked in the clock
+       generator decks, so every operating point converges by Newton or gmin stepping.
+     - No transient fallback in the run logs of those benches at tt, ss_cold and ff_hot.
