@@ -73,20 +73,22 @@ design notes give what was measured and tried. A machine with fewer cores takes 
 ## Use
 
 ```
-make               # leaf netlists from xschem, the core layouts and the synthesised sequencer
-make stage         # the stage bench at tt, printing misses, residue error and power
-make test          # unit tests, then signoff run on every configuration in signoff/, then the open items
-make solver-sweep  # held-input stage runs over 41 levels at every corner, outside CI
-make crossings     # each block's shortest bench at the crossings of the ranges, outside CI
-make plots         # layout plots in doc/ from the built GDS
+make                 # leaf netlists from xschem, the core layouts and the synthesised sequencer
+make stage           # the stage bench at tt, printing misses, residue error and power
+make test            # unit tests, then signoff run on every configuration in signoff/, then the open items
+make datasheet-plots # the datasheet's plots in doc/ from the records of the last signoff run
+make solver-sweep    # held-input stage runs over 41 levels at every corner, outside CI
+make crossings       # each block's shortest bench at the crossings of the ranges, outside CI
+make plots           # layout plots in doc/ from the built GDS
+flow/run.sh          # the stock OpenROAD flow of the sequencer in build/flow, 2 to 3 minutes
 ```
 
 `make test` needs the sign-off command `signoff`, which the project uses for every check of its benches and
-is not part of the project, with ngspice, xschem and Yosys on the PATH and the IHP SG13G2 kit under
-`$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. While items
-stand in `signoff/pending` the verdict is SIGNOFF OPEN. `.ci/run` installs what the checks need and calls
-`make test`. The run takes about an hour on 8 cores and proportionally longer on fewer, because its time is
-nearly all independent ngspice runs of one thread each.
+is not part of the project, with ngspice, xschem, Yosys, Icarus Verilog, OpenROAD and KLayout on the PATH,
+the IHP SG13G2 kit under `$PDK_ROOT` and the OpenROAD flow scripts under `$FLOW_HOME`. The last line of
+`signoff run` is the verdict, and only SIGNOFF PASS is signed off. While items stand in `signoff/pending`
+the verdict is SIGNOFF OPEN. `.ci/run` installs what the checks need and calls `make test`. Its time is
+nearly all independent ngspice runs of one thread each, so it scales with the number of cores.
 
 ## Ports
 
@@ -115,8 +117,9 @@ nearly all independent ngspice runs of one thread each.
 
 ## Design
 
-- Leaves are xschem schematics in `xschem/NAME.sch`, one subcircuit each with the reason for each size as
-  text beside the device, and xschem netlists them for every simulation. Leaves that are not drawn yet carry
+- Leaves are xschem schematics in `xschem/NAME.sch`, one subcircuit each drawn by signal flow with the reason
+  for each size as text beside the device, and xschem netlists them for every simulation. clockgen still
+  keeps its first placement. Leaves that are not drawn yet carry
   estimated wire loads (`Ccw*`) on every net, and so do the routes between blocks in the SPICE levels.
 - The core is drawn: `layout/ota.tcl` and `layout/cap_array.tcl` are short Magic Tcl scripts that place the
   kit's device generators and paint their routes, and the build writes `build/layout/ota.gds` and
@@ -136,7 +139,33 @@ nearly all independent ngspice runs of one thread each.
   under `tests/`. Every stage-level deck holds the solver step near 0.12 ns for a few ns after each clock edge
   (`bench_step_guide` in `benches/harness.sp`), because a long step across one of the internal edges there
   stops the run.
+- The stage model, `model/metmdac_model.sv`, is a timed real-number SystemVerilog module around the real
+  sequencer. The MDAC samples at the falling edge of phi1a and the comparators one measured skew later, each
+  comparator trips at its own measured point, and the residue of code c is gain_c (vin - k vref / 4) +
+  offset_c, reached by slewing and then single-pole settling with the closed-loop time constant. kT/C noise
+  comes from a seeded generator. Its parameters come from block runs at the corner (`tools/model_params.py`):
+  the MDAC with its codes forced by sources at two inputs in each region, with the flash only as a load; each
+  comparator's trip with the ladder, by bisection; the sampling skew (`switch_track`); the array's ratio and
+  sampled capacitance (`cap_ratio`); and the OTA's gain and unity-gain frequency (`ota_gbw`). The `model`
+  bench then replays a whole-stage transistor run of seven conversions, one in each region, into the model
+  with its noise off, and prints the largest difference (`agreement_mv`), that of 4 vin - k vref
+  (`ideal_mv`) and their ratio, which a project row holds at 0.5 or less.
+- The converter, `model/adc_model.sv`, is four stage models in cascade with the same parameters and their
+  own noise draws, a 2-bit flash and overlap-add correction. The `adc` bench makes its own block runs at the
+  corner and measures the SNDR of 4096 conversions of a 2.489 MHz sine at -1 dBFS with `tools/sndr.py`.
+- `tb/sequencer_tb.sv` checks the sequencer around the stage model (enable at either clk level, enable
+  dropped before ready, clk stopped high and low, power-down mid-conversion, ready within 8 cycles), and
+  `tb/sequencer_reset_tb.sv` fails on any unknown output with clk stopped from power-up. The stock OpenROAD
+  flow places and routes the sequencer (`flow/run.sh` with `flow/config.mk` and `flow/constraint.sdc`,
+  5 MHz, slow and fast corners with 5% derates). The platform's DRC deck runs without its global density
+  rules, which belong to the filled chip and fail on a lone 140 um macro. The flow's own `make lvs` fails
+  as installed and is not used.
+- Three planted faults are `[[fault]]` patches in `tests/faults/`: crossed ladder taps (caught by the
+  `flash` bench), DAC reference pins swapped (moves the model's gains and offsets, caught by the converter's
+  SNDR) and a power-down that waits for a clock edge (caught by the reset test). `signoff/cap_array.toml`
+  has the layout fault, a unit capacitor crossed between the arrays.
 - `sweeps/metmdac_sweeps.toml` holds the benches and corners that run outside CI (the solver sweep and the
   crossings), so that `signoff run` on `signoff/` never sees them. `doc/crossings.md` records the crossings.
+- `doc/datasheet.md` is the datasheet, and `tools/plots.py` draws its plots from the records of a run.
 - `doc/design_review.rst` lists the findings of the plan's reviews and the run that covers each.
   `doc/design_notes.md` keeps the design failures met on the way.
