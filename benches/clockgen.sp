@@ -104,17 +104,19 @@ let current = -idd / 1u
 echo "idd_ua = $&current"
 
 * RUN LOW
-* run drops at 550 ns; every phase must be low 5 ns later and stay low.
+* run drops at 550 ns; 5 ns later every phase must be parked and stay so.
+* phi1a parks high and phi1ab low, so that the top-plate switches hold the
+* summing nodes at vx through power-down.
 let after = time ge 555n
 let residue = 0
-foreach node phi1 phi1a phi2 phi2a clkc dl ph2o ph2ao
+foreach node phi1 phi1ab phi2 phi2a clkc dl ph2o ph2ao
   let peak = vecmax(v({$node}) * after)
   if peak > residue
     let residue = peak
   end
 end
 let floor = supply
-foreach node phi1b phi1ab phi2b phi2ab clkcb dlb
+foreach node phi1b phi1a phi2b phi2ab clkcb dlb
   let dip = vecmin(v({$node}) * after + supply * (1 - after))
   if dip < floor
     let floor = dip

@@ -19,6 +19,10 @@ Design failures met on the way, each with its cause and fix. Figures name the be
 
 - **meas results were read as figures.** Every ``meas`` prints a "name = value" line, which signoff reads as a
   figure. Block benches send meas output to /dev/null and take averages with a masked ``mean()``.
+- **The clock bench's park check read the supply.** It still listed phi1a among the phases that park low
+  and phi1ab among those that park high, from before phi1a was parked high, so stopped_high_v read the
+  supply at every corner. No row reads it. The lists now follow the parked levels, and the bench reads
+  1.8 uV and 1.196 V at tt.
 - **{vdd} is not expanded inside .control.** Every threshold that used it was invalid and every measurement
   failed. Benches take the supply from the saved ``v(vdd)`` or use a fixed logic threshold of 0.5 V, which
   suits every corner.
