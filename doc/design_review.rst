@@ -194,9 +194,9 @@ such items stand in ``signoff/pending``.
      - The leaves were grids of devices written from device lists, so each leaf had two sources and no
        circuit could be read from it.
      - Minor
-     - The xschem schematics are the only sources. Every leaf but clockgen is redrawn by signal flow, and
+     - The xschem schematics are the only sources, and every leaf is redrawn by signal flow.
        ``tools/netlist_compare.py`` shows each redrawn netlist to be the same circuit with the same net names.
-     - Reading the schematics. Pending: clockgen redrawn by signal flow.
+     - Reading the schematics.
    * - V4
      - Benches that no row read (``switch_track``, ``clockgen_stop``) never ran in CI, so the S2 evidence
        never ran.

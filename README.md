@@ -118,8 +118,8 @@ nearly all independent ngspice runs of one thread each, so it scales with the nu
 ## Design
 
 - Leaves are xschem schematics in `xschem/NAME.sch`, one subcircuit each drawn by signal flow with the reason
-  for each size as text beside the device, and xschem netlists them for every simulation. clockgen still
-  keeps its first placement. Leaves that are not drawn yet carry
+  for each size as text beside the device, and xschem netlists them for every simulation.
+  `tools/netlist_compare.py` compares two netlists of a leaf, device by device and net by net. Leaves that are not drawn yet carry
   estimated wire loads (`Ccw*`) on every net, and so do the routes between blocks in the SPICE levels.
 - The core is drawn: `layout/ota.tcl` and `layout/cap_array.tcl` are short Magic Tcl scripts that place the
   kit's device generators and paint their routes, and the build writes `build/layout/ota.gds` and
