@@ -123,6 +123,9 @@ module metmdac_model #(
     int     code;
     logic   hold;
 
+    // An input held from time zero raises no event, so the copy starts from it.
+    initial #0 vin_history = vinp - vinn;
+
     always @(vinp or vinn) vin_history <= #(HISTORY_NS) vinp - vinn;
 
     initial begin

@@ -335,3 +335,8 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   2.41 ns, so comparator_wrong reads 3 at ff_hot and the decision time row reads 2.77 ns there
   (``comparator`` bench). The other rows moved by at most one bisection step (0.12 mV on one offset
   sample) and 0.024 ns (sampling skew at ss_cold, 0.444 to 0.468 ns).
+- **The sequencer bench failed six times after the copy of the input came in** (CI run of commit 5dd0c69,
+  ``failures = 6``). The bench holds its input from time zero, which raises no event, so the model's copy
+  stayed at zero and every conversion after ready gave code 000111. The copy now starts from the inputs at
+  time zero. The bench then reads 0 failures, and the agreement and the SNDR at tt are unchanged (0.0065 mV
+  and 60.588 dB, replayed on the same block runs).
