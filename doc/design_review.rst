@@ -234,7 +234,9 @@ such items stand in ``signoff/pending``.
        forced, at two other inputs in each region and with the flash only as a load, the comparators' trips
        with the ladder, the sampling skew, the array's ratio and the OTA. A project row holds the model's
        largest difference from the transistors to half the ideal stage's.
-     - ``model`` bench, rows model_agreement and model_against_ideal at every corner.
+     - ``model`` bench, rows model_agreement and model_against_ideal at every corner. The planted fault
+       ``tests/faults/swapped_references.patch`` (the DAC switch's reference pins swapped) moves the MDAC
+       run's gains and offsets, and the converter built on them fails row adc_sndr.
    * - V9
      - The Monte Carlo report printed each trip as the midpoint of its bracket, and a trip offset peak that
        was never measured.
