@@ -34,6 +34,12 @@ def test_worst_in_either_order():
     assert datasheet_table.margin(row, list(values["residue_error"].values())) == pytest.approx(1.139)
 
 
+def test_worst_of_the_samples():
+    row = lines()["Monte Carlo residue"]
+    assert row[3] == "389.6, worst of 3 samples"
+    assert float(row[5]) == pytest.approx(400 - 389.6)
+
+
 def test_missed_row_has_a_negative_margin():
     assert datasheet_table.margin({"name": "x", "min": 60}, [55.0, 70.0]) == pytest.approx(-5.0)
 

@@ -100,10 +100,16 @@ def table(rows, values, pending):
             raise TableError(f"row {name}: no source known for bench {bench}")
         cells = []
         for corner in CORNERS:
-            here = [v for where, v in found.items() if where.split()[0].split("_sample")[0] == corner]
-            cells.append(f"{here[0]:.4g}" if len(here) == 1 else "")
+            here = [v for where, v in found.items() if where.replace(",", " ").split()[0] == corner]
+            if len(here) == 1:
+                cells.append(f"{here[0]:.4g}")
+            elif here:
+                worst = max(here) if "max" in row else min(here)
+                cells.append(f"{worst:.4g}, worst of {len(here)} samples")
+            else:
+                cells.append("")
         if not any(cells):
-            cells[0] = " ".join(f"{v:.4g}" for v in found.values())
+            raise TableError(f"row {name} has no value at {', '.join(CORNERS)}")
         about = row.get("about", name)
         if row.get("stretch"):
             about += " (stretch)"

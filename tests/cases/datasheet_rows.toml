@@ -27,3 +27,10 @@ figure = "adc.sndr_db"
 min = 57
 unit = "dB"
 stretch = true
+
+[[spec]]
+name = "mismatch_residue"
+about = "Monte Carlo residue"
+figure = "mismatch.residue_peak_mv"
+max = 400
+unit = "mV"
