@@ -22,11 +22,12 @@ around a gain-boosted folded-cascode OTA. It runs from one 1.08 to 1.32 V supply
 
 ## Results
 
-The figures below come from one run of `.ci/run` (`make test`) on a clean clone of commit 76c3f37, on
-2026-12-21, the run that the open items in `signoff/pending` were checked against. The OTA and the capacitor
-array are simulated from their extracted layouts (capacitance only) in every bench; every other leaf is its
-schematic with estimated wire loads. The verdict of `signoff/metmdac.toml` is SIGNOFF OPEN, and
-`signoff/ota.toml` and `signoff/cap_array.toml` end SIGNOFF PASS.
+The figures below come from one run of `.ci/run` (`make test`) on a clean clone of commit e3522c7, on
+2026-12-21, with an empty HOME on 8 cores. The OTA and the capacitor array are simulated from their
+extracted layouts (capacitance only) in every bench; every other leaf is its schematic with estimated wire
+loads. The verdict of `signoff/metmdac.toml` is SIGNOFF OPEN, with every failing item listed in
+`signoff/pending`, and `signoff/ota.toml` and `signoff/cap_array.toml` end SIGNOFF PASS. The datasheet
+(`doc/datasheet.md`) has every row of that run with its margin.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -40,35 +41,48 @@ schematic with estimated wire loads. The verdict of `signoff/metmdac.toml` is SI
 | Ready after enable, from the DC power-down state | 2 us | 1.590 us | 1.590 us | 1.590 us |
 | First residue after ready | 1.6 mV | 0.169 mV | 0.213 mV | 0.111 mV |
 | Power-down current, bias and clocks off | 5 uA | | | 1.13 uA |
-| Monte Carlo, largest residue bound of 20 samples | 400 mV | | 389.4 mV, 20 of 20 within | |
+| Monte Carlo, largest residue bound of 20 samples | 400 mV | | 389.6 mV, 20 of 20 within | |
+| Model against the transistors, seven conversions | 0.8 mV | 0.0065 mV | 0.0157 mV | 0.0099 mV |
+| Model's difference over the ideal stage's (project row) | 0.5 | 0.050 | 0.043 | 0.097 |
+| 10-bit converter SNDR near Nyquist, model (stretch at ss_cold) | 57 dB | 60.59 dB | 60.67 dB | |
+| Sequencer bench failures and reset test unknown outputs | 0 | 0 and 0 | | |
+| Sequencer flow: violations, worst setup and hold slack, slow and fast | 0, 0 ns, 0 ns | 0, 9.379 ns, 0.130 ns | | |
+| Flash of seven conversions: wrong code bits | 0 | 0 | 0 | 0 |
 | Largest residue, full-scale sine at 2.27 MHz, 11 conversions | 400 mV | 386.38 mV | 387.70 mV | 386.16 mV |
-| Sampling skew, comparator input against the MDAC array | 1 ns | 0.72 ns | 0.44 ns | 0.48 ns |
+| Sampling skew, comparator input against the MDAC array | 1 ns | 0.71 ns | 0.47 ns | 0.48 ns |
 | Phase runt or dip of phi1a from the run edge, clk stopped low and high | 0.1 V | 0.016 V | 0.016 V | 0.015 V |
 | Supply ramp: first residue error after ready | 1.6 mV | 0.170 mV | 0.212 mV | 0.113 mV |
-| Wrong comparator decisions at 1 and 10 mV from a threshold | 0 | 2 | 4 | 2 |
-| Comparator offset sigma, 20 samples | 8.3 mV | | 6.92 mV | |
+| Wrong comparator decisions at 1 and 10 mV from a threshold | 0 | 2 | 4 | 3 |
+| Comparator offset sigma, 20 samples | 8.3 mV | | 7.99 mV | |
 | OTA unity-gain frequency into 1.2 pF, extracted | 90 MHz | 99.7 MHz | 99.7 MHz | 99.9 MHz |
 | Capacitor array feedback-to-total ratio against 2/8, extracted | 0.05% | 0.0011% | 0.0010% | 0.0012% |
 
 One row misses and is listed in `signoff/pending`: the comparators decide wrongly at 1 mV from a threshold
-(2, 4 and 2). Every other row is met at every corner, and the residue error also meets the stretch row of
-0.1% of full scale (0.8 mV), which gates nothing. `doc/crossings.md` has the blocks' benches at the
-crossings of supply, temperature and passives.
+(2, 4 and 3). Every other row is met at every corner. The residue error also meets the stretch row of 0.1%
+of full scale (0.8 mV), which gates nothing. `doc/crossings.md` has the blocks' benches at the crossings of
+supply, temperature and passives, where the OTA's unity-gain frequency misses with slow devices and passives
+at 85 C and 1.08 V (82.4 MHz) while the stage there converts 24 of 24 with 0.216 mV.
 
-As simulated in the CI run of 76c3f37, the macro has 1232 transistors (the extracted OTA's counted finger by finger), 87 MIM
-capacitors, 43 rppd resistors and 1166 other capacitors (wire loads and extracted parasitics). The extracted
-OTA has 178 transistor fingers, 4 MIM capacitors, 6 rppd segments and 592 parasitic capacitors (842 fF of
-wiring), and the extracted array 36 MIM capacitors and 90 parasitic capacitors (382 fF). A held-input stage
-run of six cycles (`make solver-sweep` on commit 76c3f37, 41 levels at each corner, every run finished)
-took 215 to 305 s of one thread at tt, 209 to 284 s at ss_cold and 219 to 257 s at ff_hot, with eight runs
-sharing 8 cores.
+All three planted faults of `signoff/metmdac.toml` were caught in that run (274 s for the three), and both
+of `signoff/cap_array.toml`.
 
-`.ci/run` on a clean clone of commit 76c3f37, with an empty HOME and on 8 cores, took 3785 s of wall time
-(63 minutes) and 22371 s of CPU (373 CPU-minutes, user and system, measured with `time`). That is over the
-project's budget of 60 minutes and 300 CPU-minutes, and within the 120 minutes that CI allows. The rows took
-48 minutes and the planted fault's stage run at tt, which runs alone after them, 15 minutes. The 20 Monte
-Carlo samples are about half of the CPU. Loading the transistor models takes 90% of each stage cycle, and the
-design notes give what was measured and tried. A machine with fewer cores takes proportionally longer.
+As simulated in the CI run of 76c3f37, the macro has 1232 transistors (the extracted OTA's counted finger by
+finger), 87 MIM capacitors, 43 rppd resistors and 1166 other capacitors (wire loads and extracted
+parasitics). The circuit is the same in e3522c7, because every redrawn leaf's netlist compares equal with
+`tools/netlist_compare.py`. The extracted OTA has 178 transistor fingers, 4 MIM capacitors, 6 rppd segments
+and 592 parasitic capacitors (842 fF of wiring), and the extracted array 36 MIM capacitors and 90 parasitic
+capacitors (382 fF). A held-input stage run of six cycles (`make solver-sweep` on commit 76c3f37, 41 levels
+at each corner, every run finished) took 215 to 305 s of one thread at tt, 209 to 284 s at ss_cold and 219
+to 257 s at ff_hot, with eight runs sharing 8 cores.
+
+`.ci/run` on a clean clone of commit e3522c7, with an empty HOME and on 8 cores, took 2817 s of wall time
+(47 minutes) and 20452 s of CPU (341 CPU-minutes, user and system, measured with `time`). That is within
+the 60 minutes of wall time and over the 300 CPU-minutes of the project's budget. The rows of
+`signoff/metmdac.toml` took 42 minutes and its planted faults 4.6 minutes. The 20 Monte Carlo samples are
+about half of the CPU. The model and converter benches, which make their own block runs at each of their
+corners, are about a quarter: the same runs timed alone with `time` on a loaded machine took 51 CPU-minutes
+for the model bench at its three corners, 22 for the converter bench at its two and 8 for its planted fault. Loading the transistor models takes 90% of each stage cycle, and the design notes
+give what was measured and tried. A machine with fewer cores takes proportionally longer.
 
 ## Use
 

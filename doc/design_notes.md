@@ -213,6 +213,13 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   after them, 16.5 minutes. The CI run of 76c3f37 took 373 CPU-minutes and 63 minutes, with 48 minutes for
   the rows and 15 for the fault. The budget stays listed.
 
+- **The model and converter benches made CI longer, and the fault's stage run went.** With the model bench
+  at three corners and the converter bench at two, each with its own block runs, and crossed_taps aimed at
+  the flash bench instead of the stage bench, the CI run of e3522c7 took 341 CPU-minutes and 47 minutes
+  (rows 42 minutes, planted faults 4.6 minutes), against 373 and 63 on 76c3f37. The block runs of the model
+  and converter benches run up to three ngspice processes at once, so that each bench takes about 7 minutes
+  of wall time.
+
 ## Core layout and the new benches
 
 - **The extracted OTA lost booster phase margin** (58.6 degrees at tt on the first layout, against 66.0 on the
