@@ -140,18 +140,12 @@ def mdac_conversions(data, vdd):
     sampling does to its pins counts in the fitted lines.
     """
     time, half = data["time"], vdd / 2
-    samples = stage.falling_edges(time, data["v(phi1a)"], half)
-    judges = stage.falling_edges(time, data["v(ph2ao)"], half)
     clock_falls = stage.falling_edges(time, data["v(clk)"], half)
     clock_rises = stage.rising_edges(time, data["v(clk)"], half)
     hold_starts = stage.rising_edges(time, data["v(phi2)"], half)
     hold_ends = stage.falling_edges(time, data["v(ph2o)"], half)
     result = []
-    for start in samples:
-        later = [t for t in judges if t > start]
-        if not later:
-            break
-        end = later[0]
+    for start, end in stage.sample_judge_pairs(time, data["v(phi1a)"], data["v(ph2ao)"], half):
         fall = max((t for t in clock_falls if t < start), default=None)
         rise = max((t for t in clock_rises if t < end), default=None)
         hold = min((t for t in hold_starts if t > start), default=None)

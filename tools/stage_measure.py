@@ -87,18 +87,24 @@ def rising_edges(time, values, level):
 
 
 # CONVERSIONS
+def sample_judge_pairs(time, sample, judge, half):
+    """Each falling sampling edge with the next falling end of hold."""
+    judges = falling_edges(time, judge, half)
+    pairs = []
+    for start in falling_edges(time, sample, half):
+        later = [t for t in judges if t > start]
+        if not later:
+            break
+        pairs.append((start, later[0]))
+    return pairs
+
+
 def conversions(data, vdd):
     """Pair each sampling edge with the next end of hold."""
     time = data["time"]
     half = vdd / 2
-    samples = falling_edges(time, data[SAMPLE], half)
-    judges = falling_edges(time, data[JUDGE], half)
     result = []
-    for start in samples:
-        later = [t for t in judges if t > start]
-        if not later:
-            break
-        end = later[0]
+    for start, end in sample_judge_pairs(time, data[SAMPLE], data[JUDGE], half):
         vin = value_at(time, data["v(vinp)"], start) - value_at(time, data["v(vinn)"], start)
         residue = value_at(time, data["v(resp)"], end) - value_at(time, data["v(resn)"], end)
         bits = [value_at(time, data[f"v(d{i})"], end) > half for i in range(6)]
