@@ -77,7 +77,10 @@ to 257 s at ff_hot, with eight runs sharing 8 cores.
 
 `.ci/run` on a clean clone of commit e3522c7, with an empty HOME and on 8 cores, took 2817 s of wall time
 (47 minutes) and 20452 s of CPU (341 CPU-minutes, user and system, measured with `time`). That is within
-the 60 minutes of wall time and over the 300 CPU-minutes of the project's budget. The rows of
+the 60 minutes of wall time and over the 300 CPU-minutes of the project's budget. A second run on a clean
+clone of commit a6a1d3a, which adds the datasheet's table generator and shares one pairing of edges between
+the stage's and the model's measurements, gave the same value for every row and took 3010 s of wall time
+(50 minutes) and 21949 s of CPU (366 CPU-minutes). The rows of
 `signoff/metmdac.toml` took 42 minutes and its planted faults 4.6 minutes. The 20 Monte Carlo samples are
 about half of the CPU. The model and converter benches, which make their own block runs at each of their
 corners, are about a quarter: the same runs timed alone with `time` on a loaded machine took 51 CPU-minutes
