@@ -82,7 +82,9 @@ foreach instant 400n 600n 850n 1050n 1275n 1475n
 end
 let skew_magnitude = abs(skew)
 echo "sampling_skew_ns = $&skew_magnitude"
-echo "comparator_lag_ns = $&skew"
+* The same with its sign: the comparator path's sampling instant less the MDAC
+* path's, negative when the comparator's input lags more and so samples earlier.
+echo "comparator_instant_ns = $&skew"
 
 * TRACKING ERROR
 let worst = 0

@@ -228,7 +228,7 @@ def block_runs(folder, header, netlist, vdd, temp, extra=()):
     parameters, _ = mdac_parameters(records, vdd)
     for j in range(6):
         parameters[f"trip_{j}"] = need(found, "trips", f"trip_{j}")
-    parameters["skew_s"] = need(found, "skew", "comparator_lag_ns") * 1e-9
+    parameters["skew_s"] = need(found, "skew", "comparator_instant_ns") * 1e-9
     ratio_p, ratio_n = need(found, "ratio", "ratio_p"), need(found, "ratio", "ratio_n")
     parameters["ratio"] = (ratio_p + ratio_n) / 2
     sampled = need(found, "ratio", "total_pf") * 1e-12
