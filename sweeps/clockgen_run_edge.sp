@@ -18,6 +18,7 @@ Vclk clksrc 0 PWL(0 {clk_before} 4.9n {clk_before} 5.1n {vdd - clk_before})
 Xclkbuf clk clksrc vbench 0 sg13g2_buf_2
 Vrun runsrc 0 PWL(0 {vdd} {run_fall - 0.1e-9} {vdd} {run_fall + 0.1e-9} 0)
 Xrunbuf run runsrc vbench 0 sg13g2_buf_2
+* endsrc steps 12 ns after the run edge and stops the run there.
 Vend endsrc 0 PWL(0 0 {run_fall + 12e-9} 0 {run_fall + 12.1e-9} 1)
 
 * CLOCK GENERATOR AND LOADS
@@ -44,6 +45,7 @@ save v(vdd) v(runsrc) v(endsrc) v(phi1) v(phi1a) v(phi1ab) v(phi2) v(phi2a) v(cl
 stop when v(endsrc) > 0.5
 tran 0.05n 40n
 let supply = vecmax(v(vdd))
+let half = supply / 2
 foreach node phi1 phi1ab phi2 phi2a clkc dl ph2o ph2ao
   let level_{$node} = v({$node})
 end
@@ -52,7 +54,7 @@ let level_phi1a = supply - v(phi1a)
 * BUMP AFTER THE RUN EDGE
 * Judged as in the run-stop bench: a pulse that reaches the supply counts
 * only by what follows it once it is back within 20 mV of its parked level.
-meas tran start when v(runsrc)=0.6 fall=1 > /dev/null
+meas tran start when v(runsrc)=$&half fall=1 > /dev/null
 let inside = (time ge start) * (time le start + 12n)
 let before = (time ge start - 0.7n) * (time le start)
 let worst = 0
@@ -72,5 +74,17 @@ foreach node phi1 phi1a phi1ab phi2 phi2a clkc dl ph2o ph2ao
   end
 end
 echo "bump_v = $&worst"
+
+* TIME TO PARK
+* The last instant at which a phase is more than 0.1 V from its parked level.
+let park = 0
+foreach node phi1 phi1a phi1ab phi2 phi2a clkc dl ph2o ph2ao
+  let last = vecmax(time * inside * (abs(level_{$node}) gt 0.1)) - start
+  if last > park
+    let park = last
+  end
+end
+let park_ns = park / 1n
+echo "park_ns = $&park_ns"
 .endc
 .end
