@@ -347,3 +347,32 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   stayed at zero and every conversion after ready gave code 000111. The copy now starts from the inputs at
   time zero. The bench then reads 0 failures, and the agreement and the SNDR at tt are unchanged (0.0065 mV
   and 60.588 dB, replayed on the same block runs).
+
+## Parking latches and the run edge
+
+- **A latch that hung as run fell left a bump at the outputs.** The parking latches of phi1, phi2, ph2o, clkc and
+  dl are OAI gates that take their feedback from the complement's predriver, which also drives a 5.5 to 14 um
+  complement driver. When a latch input rose within about 50 ps of run falling, the latch node went partway
+  down before that slow feedback had risen, hung near mid-rail and then settled back up. The output driver,
+  fed straight from the latch node, turned partly on meanwhile. A sweep of the run edge (``clockgen_run_edge``
+  in the sweeps configuration, 10 ps steps) read at tt 0.26 V on clkc (run 6.77 ns after clk fell), 0.39 V on
+  ph2o and 0.23 V on phi2 (4.78 ns), 0.20 V on dl (14.78 ns) and 0.22 V on phi1 (4.75 ns after clk rose).
+  The clkc latch node fell to 0.39 V and stayed near 0.6 V for 0.2 ns. A light feedback inverter alone only
+  narrowed the window: its worst was 0.11 V on clkc at 6.728 ns, from a node that hung near 0.65 V.
+- **Fix: a settle filter after each latch.** The latch now takes its feedback from its own inverter, which
+  drives only the latch and the filter and has about the latch gate's ratio, so a hung latch holds both nodes
+  near one level. The drivers hang on a new node that an NMOS pulls down into the latch node, gated by the
+  feedback, and a PMOS on the same gate pulls up. The NMOS conducts only once the feedback stands a threshold
+  above the latch node, which a hung latch never reaches, so the drivers stay off until the latch has settled
+  either way, and a settled latch gives a whole phase. ph2o is driven from the phi2 filter node, since its own
+  latching gate took run directly and hung with phi2. The filter adds one gate to the end of each phase, and
+  at ss_cold this moved the park time of ``clockgen_stop`` from under 2.6 ns to 3.01 ns. The run pull-ups of
+  the hold and track requests (hold request pair and its series device, track request) are now 1.5 um instead
+  of 0.6 um, and the phi1 and phi2 feedback inverters and filter pull-ups are wider, which brings it to
+  2.65 ns. The advances grow by 0.05 to 0.15 ns (phi1a 0.68 to 1.07 ns, phi2a 0.79 to 1.40 ns), the gaps
+  shrink by up to 0.08 ns and the deadline delay is unchanged.
+- **The run-edge sweep now finds no bump.** With run falling 0.25 to 20 ns after a falling clk edge and 0.25 to
+  10 ns after a rising one, in 0.25 ns steps, every output stays within 18 mV of its parked level at tt,
+  ss_cold and ff_hot, and so it does in 10 ps steps around the instants above. The levels left are the
+  coupling of the clk and run edges that the bench also reads with no race at all. The longest park in the
+  sweep is 2.81 ns at ss_cold (run 7.0 ns after clk fell), off the bench's 1 ns grid.
