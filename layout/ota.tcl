@@ -7,7 +7,8 @@ load ota -force
 set grid 0.005
 proc ongrid {value} { return [expr {round($value / $::grid) * $::grid}] }
 proc rect {layer x1 y1 x2 y2} {
-    box [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
+    box [ongrid [expr {min($x1, $x2)}]]um [ongrid [expr {min($y1, $y2)}]]um \
+        [ongrid [expr {max($x1, $x2)}]]um [ongrid [expr {max($y1, $y2)}]]um
     paint $layer
 }
 proc pad {layer x y {half 0.15}} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
@@ -130,7 +131,9 @@ proc device_rppd {w l nx} {
 # ROWS
 # Each row, from the bottom: gap between groups, then groups of abutted
 # instances {type w l nf even-strip-net odd-strip-net gate bulk}. A group
-# shares one guard ring, so its instances have one finger width.
+# shares one guard ring, so its instances have one finger width. A row of
+# 10 um fingers also gives the height above its ring of its first strip lane,
+# because its strip lanes run over the row itself.
 set dummy {p 5 0.3 1 tail tail tail tail}
 set inp {p 5 0.3 3 foldp tail sump tail}
 set inn {p 5 0.3 3 foldn tail sumn tail}
@@ -142,7 +145,7 @@ set loadn {p 10 1 1 loadn vloadn vbp vdd}
 set rows {}
 # folding sinks interdigitated, NMOS cascodes at the ends
 lappend rows [list 1.0 [list [list {n 10 0.5 2 foldp outp gatenp vss} \
-    $sinkp $sinkn $sinkp $sinkn $sinkp $sinkn {n 10 0.5 2 foldn outn gatenn vss}]]]
+    $sinkp $sinkn $sinkp $sinkn $sinkp $sinkn {n 10 0.5 2 foldn outn gatenn vss}]] 1.0]
 # NMOS half of the boosters of the NMOS cascodes, reset and power-down switches
 lappend rows {1.0 {
     {{n 1 0.13 1 gatenp vss pd vss}}
@@ -164,14 +167,13 @@ lappend rows {3.0 {
     {{p 2.5 0.13 4 vdd bnnv pd vdd} {p 2.5 1 2 bnnv bnnt vbp vdd}}
     {{p 2.5 0.5 2 bnnt bnnf1 sensefoldn bnnt} {p 2.5 0.5 2 bnnt bnnf2 vlo bnnt}}
     {{p 2.5 1 1 gatenn bnnv bnnd vdd} {p 2.5 1 1 bnnd bnnv bnnd vdd}}}}
-# input pair, common centroid in two rows with dummies at the ends
-lappend rows [list 3.0 [list [list $dummy $inp $inn $inn $inp $dummy]]]
-lappend rows [list 3.0 [list [list $dummy $inn $inp $inp $inn $dummy]]]
+# input pair, common centroid in one row with dummies at the ends
+lappend rows [list 3.0 [list [list $dummy $inp $inn $inn $inp $inn $inp $inp $inn $dummy]]]
 # tail and its header split about the axis, PMOS loads interdigitated between the PMOS cascodes
 lappend rows [list 3.0 [list [list {p 10 0.13 7 vdd vtail pd vdd} {p 10 1 7 tail vtail vbp vdd} \
     {p 10 0.13 2 vdd vloadp pd vdd} {p 10 0.5 3 outp loadp gatepp vdd} $loadp $loadn $loadn $loadp \
     {p 10 0.5 3 outn loadn gatepn vdd} {p 10 0.13 2 vdd vloadn pd vdd} {p 10 1 7 vtail tail vbp vdd} \
-    {p 10 0.13 7 vtail vdd pd vdd}]]]
+    {p 10 0.13 7 vtail vdd pd vdd}]] 1.0]
 # PMOS half of the boosters of the PMOS cascodes, output power-down and reset.
 # Every well here is vdd, so the groups sit close enough for their wells to merge.
 lappend rows {0.9 {
@@ -192,7 +194,8 @@ lappend rows {1.0 {
      {n 2.5 0.5 2 bpnf2 bpnt vhi vss} {n 2.5 0.5 2 bpnf1 bpnt senseloadn vss}}}}
 
 # TRACKS
-# Metal3 lanes below each row for strips and rings, above it for gates. Nets
+# Metal3 lanes below each row for strips and rings, above it for gates, and one
+# channel holds the gate lanes of a row and the strip lanes of the next. Nets
 # on one lane lie on opposite sides of the axis. In the booster channels a
 # quiet net lies between any two booster nodes, because coupling between them
 # costs the booster loops several degrees of phase margin.
@@ -202,7 +205,6 @@ set lanes {
         {{phi1} {pd} {vbnc} {vbn}}
     {{bnpf1 bnnf1} {vdd} {bnpf2 bnnf2} {bnpv bnnv} {gatenp gatenn} {bnpt bnnt} {bnpd bnnd}}
         {{bnpd bnnd} {pd} {sensefoldp sensefoldn} {vbp} {vlo}}
-    {{tail} {foldp} {foldn}}                                  {{tail} {sump} {sumn}}
     {{tail} {foldp} {foldn}}                                  {{tail} {sump} {sumn}}
     {{vdd} {vtail} {tail} {vloadp} {vloadn} {loadp} {loadn} {outp outn}}
         {{pd} {vbp} {gatepp gatepn}}
@@ -216,7 +218,7 @@ set lanes {
 set risers {
     vss {-24.0 24.0} vdd {-23.0 23.0} tail 0.0 pd -1.0 vbp 1.0 vbn -2.0 vcm 2.0
     foldp -3.0 foldn 3.0 outp -4.0 outn 4.0 gatenp -5.0 gatenn 5.0 gatepp -6.0 gatepn 6.0
-    sump -7.0 sumn 7.0 bnpf1 -10.0 bnnf1 10.0 bnpf2 -15.0 bnnf2 15.0 bnpd -21.0 bnnd 21.0
+    bnpf1 -10.0 bnnf1 10.0 bnpf2 -15.0 bnnf2 15.0 bnpd -21.0 bnnd 21.0
     bppf1 -11.0 bpnf1 11.0 bppf2 -12.0 bpnf2 12.0 bppd -13.0 bpnd 13.0
 }
 
@@ -224,16 +226,24 @@ set lanepitch 0.52
 set clearance 0.6
 
 # PLACEMENT AND STRAPS
-set base 0.0
+set next $clearance
 set index 0
 set spans [dict create]
 foreach row $rows {sdlanes gatelanes} $lanes {
-    lassign $row gap groups
-    set base [expr {$base + $clearance + ([llength $sdlanes] - 1) * $lanepitch + $clearance}]
+    lassign $row gap groups inrow
     set lane [dict create]
-    foreach names $sdlanes {
-        set y [expr {$base - $clearance - [lsearch $sdlanes $names] * $lanepitch}]
-        foreach net $names { dict set lane sd,$net $y }
+    if {$inrow ne ""} {
+        set base [expr {$next - $lanepitch + $clearance}]
+        foreach names $sdlanes {
+            set y [expr {$base + $inrow + [lsearch $sdlanes $names] * $lanepitch}]
+            foreach net $names { dict set lane sd,$net $y }
+        }
+    } else {
+        set base [expr {$next + ([llength $sdlanes] - 1) * $lanepitch + $clearance}]
+        foreach names $sdlanes {
+            set y [expr {$base - $clearance - [lsearch $sdlanes $names] * $lanepitch}]
+            foreach net $names { dict set lane sd,$net $y }
+        }
     }
 
     # row width and height
@@ -310,7 +320,7 @@ foreach row $rows {sdlanes gatelanes} $lanes {
         dict set lastlane $net $y
         dict lappend channels $net $index
     }
-    set base [expr {$top + $clearance + ([llength $gatelanes] - 1) * $lanepitch + $clearance}]
+    set next [expr {$top + $clearance + [llength $gatelanes] * $lanepitch}]
     incr index
 }
 
@@ -330,14 +340,16 @@ foreach {net xs} $risers {
 # COMPENSATION CAPACITORS
 # MIM above the rows: the bottom plate reaches its supply riser on metal5, the
 # top plate its gate riser through TopMetal1 and an island of metal5. The NMOS
-# cascode boosters have a series rppd instead, placed beside the input pair.
+# cascode boosters have a series rppd instead, placed outside the supply risers
+# level with the input pair, where no lane reaches.
 set mim [device_mim 8 8]
+set zerox 27.5
 set zerowidth 0.5
 set zerolength 9.6
 set zero [device_rppd $zerowidth $zerolength 3]
 set zeropitch [expr {$zerowidth + 0.48}]
 set zerohead [expr {$zerolength / 2.0 + 0.24}]
-foreach {gate supply low high} {gatenp vss 0 2 gatepp vdd 5 6} {
+foreach {gate supply low high} {gatenp vss 0 2 gatepp vdd 4 5} {
     set y [expr {([dict get $rowtop $low] + [dict get $rowbase $high]) / 2.0}]
     foreach side {-1 1} {
         set net [expr {$side < 0 ? $gate : "[string range $gate 0 end-1]n"}]
@@ -357,18 +369,22 @@ foreach {gate supply low high} {gatenp vss 0 2 gatepp vdd 5 6} {
             continue
         }
 
-        # series resistor, outer segment to the plate, inner one to the gate
-        set ry [expr {([dict get $rowbase 3] + [dict get $rowtop 4]) / 2.0}]
+        # series resistor, outer segment to the plate, inner one to the gate.
+        # The resistor cell carries its own substrate tie ring, which must keep
+        # 0.24 um from every well, so it sits a little below the middle of the gap.
+        set rx [expr {$side * $zerox}]
+        set ry [expr {([dict get $rowtop 2] + [dict get $rowbase 4]) / 2.0 - 0.2}]
         box 0 0 0 0
-        getcell $zero child 0 0 parent [ongrid $cx]um [ongrid $ry]um
-        set outer [expr {$cx + $side * $zeropitch}]
-        set inner [expr {$cx - $side * $zeropitch}]
+        getcell $zero child 0 0 parent [ongrid $rx]um [ongrid $ry]um
+        set outer [expr {$rx + $side * $zeropitch}]
+        set inner [expr {$rx - $side * $zeropitch}]
         set top [expr {$ry + $zerohead}]
         set bottom [expr {$ry - $zerohead}]
-        rect metal2 [expr {min($outer, $cx) - 0.18}] [expr {$top - 0.185}] [expr {max($outer, $cx) + 0.18}] [expr {$top + 0.185}]
-        rect metal2 [expr {min($inner, $cx) - 0.18}] [expr {$bottom - 0.185}] [expr {max($inner, $cx) + 0.18}] [expr {$bottom + 0.185}]
+        rect metal2 [expr {min($outer, $rx) - 0.18}] [expr {$top - 0.185}] [expr {max($outer, $rx) + 0.18}] [expr {$top + 0.185}]
+        rect metal2 [expr {min($inner, $rx) - 0.18}] [expr {$bottom - 0.185}] [expr {max($inner, $rx) + 0.18}] [expr {$bottom + 0.185}]
 
-        # plate up to the outer head
+        # plate out and up to the outer head
+        rect metal6 [expr {min($outer, $cx) - 0.85}] [expr {$y - 0.85}] [expr {max($outer, $cx) + 0.85}] [expr {$y + 0.85}]
         rect metal6 [expr {$outer - 0.85}] $y [expr {$outer + 0.85}] $bottom
         rect metal5 [expr {$outer - 1.2}] [expr {$bottom - 1.2}] [expr {$outer + 1.2}] [expr {$bottom + 1.2}]
         rect metal6 [expr {$outer - 1.3}] [expr {$bottom - 1.3}] [expr {$outer + 1.3}] [expr {$bottom + 1.3}]

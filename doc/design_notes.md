@@ -275,6 +275,37 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   clkc and dl latches keep the race they had (0.30 V on clkc at tt, inside a window of about 50 ps). That
   fault stays listed.
 
+## OTA area
+
+- **The drawn OTA took 55 x 100 um against its 60 x 80 um area budget.** About half of the height was
+  routing channels. Every row had a channel of strip lanes below it and one of gate lanes above it, each
+  with 0.6 um of clearance on both sides, and the input pair filled two rows. One channel now lies between
+  two rows, with the lower row's gate lanes a lane pitch from the upper row's strip lanes. The strip lanes
+  of the two rows of 10 um fingers (sinks and NMOS cascodes, tail and loads) run over the devices, starting
+  1 um above the ring. The input pair is one common-centroid row (inp, inn, inn, inp, inn, inp, inp, inn,
+  three fingers each) with dummies at the ends, so every input device sits at one height and the sequence
+  cancels a gradient along the row. The outline in the GDS is 59.56 x 79.18 um (4716 um2), with DRC clean
+  and LVS matched (``signoff/ota.toml``).
+- The summing node lanes now lie between the tail lane and the tail row's vdd ring, and the output lanes
+  no longer face them. In the extracted netlist the coupling of sump and sumn to the outputs fell from 0.25
+  to 0.37 fF to under 0.08 fF, and sump to sumn rose from 3.07 to 3.59 fF. The total wiring capacitance
+  fell from 842 to 813 fF. The figures of the earlier layout below are from the CI run of e3522c7.
+
+| Bench, figure | Corner | 55 x 100 um | 59.56 x 79.18 um |
+|---|---|---|---|
+| ``ota_gbw``, unity-gain frequency | tt, ss_cold, ff_hot | 99.7, 99.7, 99.9 MHz | 100.1, 100.1, 100.3 MHz |
+| ``loop``, differential, common-mode and booster phase margins | tt | 82.1, 75.0, 72.8 deg | 82.1, 75.5, 72.3 deg |
+| ``stage``, misses and residue error | tt | 0, 0.372 mV | 0, 0.199 mV |
+
+- **The resistor cell's substrate tie came too close to the wells.** With the pair in one row the booster
+  rppd no longer fits beside it, and it was moved outside the supply risers, between the PMOS row of the
+  NMOS cascode boosters and the tail row. The cell's own tie ring is 11.9 um tall and left less than the
+  0.24 um of NW.f to both wells. It now sits at 27.5 um from the axis, clear of the booster row's well, and
+  0.2 um below the middle of the gap, clear of the tail row's well. The plate reaches it over TopMetal1.
+- **The summing node risers fell under the Metal4 minimum area.** sump and sumn had Metal4 risers that
+  joined their lanes in the two input rows. With one row each riser shrank to a single via pad (M4.d), so
+  the risers were removed and both ports sit on their Metal3 lanes.
+
 ## Crossings
 
 - **The comparator deadline ran late with fast devices and slow passives.** ``make crossings`` read
