@@ -26,39 +26,31 @@ Rsn snt vinn 50
 
 * PHASES
 Vgate gate0 0 PWL(0 0 0.3n {vdd+0.5} 97.7n {vdd+0.5} 98n 0 200n 0) r=0
-Vphi1a phi1a0 0 PWL(0 0 0.3n {vdd} 95.7n {vdd} 96n 0 200n 0) r=0
 Vphi1ab phi1ab0 0 PWL(0 {vdd} 0.3n 0 95.7n 0 96n {vdd} 200n {vdd}) r=0
 Vphi2 phi20 0 PWL(0 0 100n 0 100.3n {vdd} 197.7n {vdd} 198n 0 200n 0) r=0
 Vphi2b phi2b0 0 PWL(0 {vdd} 100n {vdd} 100.3n 0 197.7n 0 198n {vdd} 200n {vdd}) r=0
 Vclkc clkc0 0 PWL(0 0 102n 0 102.3n {vdd} 198n {vdd} 198.3n 0 200n 0) r=0
-Vclkcb clkcb0 0 PWL(0 {vdd} 102n {vdd} 102.3n 0 198n 0 198.3n {vdd} 200n {vdd}) r=0
 Vdl dl0 0 PWL(0 0 110n 0 110.3n {vdd} 197.7n {vdd} 198n 0 200n 0) r=0
-Vdlb dlb0 0 PWL(0 {vdd} 110n {vdd} 110.3n 0 197.7n 0 198n {vdd} 200n {vdd}) r=0
 Vclkclate clkclate0 0 PWL(0 0 112n 0 112.3n {vdd} 198n {vdd} 198.3n 0 200n 0) r=0
-Vclkclateb clkclateb0 0 PWL(0 {vdd} 112n {vdd} 112.3n 0 198n 0 198.3n {vdd} 200n {vdd}) r=0
 Rgate gate0 gate 100
-Rphi1a phi1a0 phi1a 100
 Rphi1ab phi1ab0 phi1ab 100
 Rphi2 phi20 phi2 100
 Rphi2b phi2b0 phi2b 100
 Rclkc clkc0 clkc 100
-Rclkcb clkcb0 clkcb 100
 Rdl dl0 dl 100
-Rdlb dlb0 dlb 100
 Rclkclate clkclate0 clkclate 100
-Rclkclateb clkclateb0 clkclateb 100
 
 * LADDER AND COMPARATORS
 Xladder vrefp vrefm t3 t5 t7 t9 t11 t13 0 ladder
-X0 vinp vinn t3 t13 gate gate phi1a phi1ab phi2 phi2b clkc clkcb dl dlb q0 qb0 d0 vdd 0 comparator
-X1 vinp vinn t5 t11 gate gate phi1a phi1ab phi2 phi2b clkc clkcb dl dlb q1 qb1 d1 vdd 0 comparator
-X2 vinp vinn t7 t9 gate gate phi1a phi1ab phi2 phi2b clkc clkcb dl dlb q2 qb2 d2 vdd 0 comparator
-X3 vinp vinn t9 t7 gate gate phi1a phi1ab phi2 phi2b clkc clkcb dl dlb q3 qb3 d3 vdd 0 comparator
-X4 vinp vinn t11 t5 gate gate phi1a phi1ab phi2 phi2b clkc clkcb dl dlb q4 qb4 d4 vdd 0 comparator
-X5 vinp vinn t13 t3 gate gate phi1a phi1ab phi2 phi2b clkc clkcb dl dlb q5 qb5 d5 vdd 0 comparator
+X0 vinp vinn t3 t13 gate gate phi1ab phi2 phi2b clkc dl q0 qb0 d0 vdd 0 comparator
+X1 vinp vinn t5 t11 gate gate phi1ab phi2 phi2b clkc dl q1 qb1 d1 vdd 0 comparator
+X2 vinp vinn t7 t9 gate gate phi1ab phi2 phi2b clkc dl q2 qb2 d2 vdd 0 comparator
+X3 vinp vinn t9 t7 gate gate phi1ab phi2 phi2b clkc dl q3 qb3 d3 vdd 0 comparator
+X4 vinp vinn t11 t5 gate gate phi1ab phi2 phi2b clkc dl q4 qb4 d4 vdd 0 comparator
+X5 vinp vinn t13 t3 gate gate phi1ab phi2 phi2b clkc dl q5 qb5 d5 vdd 0 comparator
 
 * A copy of the +50 mV comparator clocked after dl stands for a latch still undecided at dl.
-X6 vinp vinn t9 t7 gate gate phi1a phi1ab phi2 phi2b clkclate clkclateb dl dlb q6 qb6 d6 vdd 0 comparator
+X6 vinp vinn t9 t7 gate gate phi1ab phi2 phi2b clkclate dl q6 qb6 d6 vdd 0 comparator
 
 * NEXT STAGE LOADS
 Cq0 q0 0 10f

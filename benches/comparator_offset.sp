@@ -18,27 +18,21 @@ Rsn sn vinn 50
 
 * PHASES
 Vgate gate0 0 PWL(0 0 0.3n {vdd+0.5} 97.7n {vdd+0.5} 98n 0)
-Vphi1a phi1a0 0 PWL(0 0 0.3n {vdd} 95.7n {vdd} 96n 0)
 Vphi1ab phi1ab0 0 PWL(0 {vdd} 0.3n 0 95.7n 0 96n {vdd})
 Vphi2 phi20 0 PWL(0 0 100n 0 100.3n {vdd})
 Vphi2b phi2b0 0 PWL(0 {vdd} 100n {vdd} 100.3n 0)
 Vclkc clkc0 0 PWL(0 0 102n 0 102.3n {vdd})
-Vclkcb clkcb0 0 PWL(0 {vdd} 102n {vdd} 102.3n 0)
 Vdl dl0 0 PWL(0 0 110n 0 110.3n {vdd})
-Vdlb dlb0 0 PWL(0 {vdd} 110n {vdd} 110.3n 0)
 Rgate gate0 gate 100
-Rphi1a phi1a0 phi1a 100
 Rphi1ab phi1ab0 phi1ab 100
 Rphi2 phi20 phi2 100
 Rphi2b phi2b0 phi2b 100
 Rclkc clkc0 clkc 100
-Rclkcb clkcb0 clkcb 100
 Rdl dl0 dl 100
-Rdlb dlb0 dlb 100
 
 * LADDER AND COMPARATOR
 Xladder vrefp vrefm t3 t5 t7 t9 t11 t13 0 ladder
-X3 vinp vinn t9 t7 gate gate phi1a phi1ab phi2 phi2b clkc clkcb dl dlb q3 qb3 d3 vdd 0 comparator
+X3 vinp vinn t9 t7 gate gate phi1ab phi2 phi2b clkc dl q3 qb3 d3 vdd 0 comparator
 Cq3 q3 0 10f
 Cqb3 qb3 0 10f
 Xi3 y3 d3 vbench 0 sg13g2_inv_1

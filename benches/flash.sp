@@ -56,7 +56,7 @@ XCbn7 vx bn7 cap_cmim w=12.86u l=12.86u m=1
 Vvx vx 0 0.3
 
 * FLASH
-Xflash vinp vinn vrefp vrefm gatep gaten phi1a phi1ab phi2 phi2b clkc clkcb dl dlb
+Xflash vinp vinn vrefp vrefm gatep gaten phi1ab phi2 phi2b clkc dl
 + q0 q1 q2 q3 q4 q5 qb0 qb1 qb2 qb3 qb4 qb5 d0 d1 d2 d3 d4 d5 vdd 0 flash
 
 * LOADS
@@ -76,9 +76,7 @@ Cphi1ab phi1ab 0 40f
 Cphi2 phi2 0 120f
 Cphi2b phi2b 0 130f
 Cclkc clkc 0 30f
-Cclkcb clkcb 0 30f
 Cdl dl 0 30f
-Cdlb dlb 0 30f
 Cph2o ph2o 0 30f
 Cph2ao ph2ao 0 30f
 Cq0 q0 0 20f

@@ -67,7 +67,7 @@ Xmdac vinp vinn resp resn vrefp vrefm vcm ibias gatep gaten
 * The ladder and comparators load the input, the references and the phases as
 * in the stage, but their decisions reach only dummy loads: the DAC takes the
 * forced codes.
-Xflash vinp vinn vrefp vrefm gatep gaten phi1a phi1ab phi2 phi2b clkc clkcb dl dlb
+Xflash vinp vinn vrefp vrefm gatep gaten phi1ab phi2 phi2b clkc dl
 + fq0 fq1 fq2 fq3 fq4 fq5 fqb0 fqb1 fqb2 fqb3 fqb4 fqb5 fd0 fd1 fd2 fd3 fd4 fd5 vdd 0 flash
 Xcode_loads fd0 fd1 fd2 fd3 fd4 fd5 vbench vbench bench_code_loads
 Cfq0 fq0 0 10f
@@ -98,9 +98,7 @@ Ccw_phi1ab phi1ab 0 30f
 Ccw_phi2 phi2 0 40f
 Ccw_phi2b phi2b 0 40f
 Ccw_clkc clkc 0 30f
-Ccw_clkcb clkcb 0 30f
 Ccw_dl dl 0 30f
-Ccw_dlb dlb 0 30f
 Ccw_gatep gatep 0 15f
 Ccw_gaten gaten 0 15f
 Ccw_pd pd 0 20f

@@ -7,7 +7,7 @@ Xsequencer clk enable pd pdb pre preb run ready vdd vss sequencer
 Xclockgen clk run phi1 phi1b phi1a phi1ab phi2 phi2b phi2a phi2ab clkc clkcb dl dlb ph2o ph2ao vdd vss clockgen
 
 * SUB-ADC
-Xflash vinp vinn vrefp vrefm gatep gaten phi1a phi1ab phi2 phi2b clkc clkcb dl dlb
+Xflash vinp vinn vrefp vrefm gatep gaten phi1ab phi2 phi2b clkc dl
 + q0 q1 q2 q3 q4 q5 qb0 qb1 qb2 qb3 qb4 qb5 d0 d1 d2 d3 d4 d5 vdd vss flash
 
 * RESIDUE AMPLIFIER
@@ -30,9 +30,7 @@ Ccw_phi1ab phi1ab vss 30f
 Ccw_phi2 phi2 vss 40f ; also every DAC switch and comparator
 Ccw_phi2b phi2b vss 40f
 Ccw_clkc clkc vss 30f
-Ccw_clkcb clkcb vss 30f
 Ccw_dl dl vss 30f
-Ccw_dlb dlb vss 30f
 Ccw_gatep gatep vss 15f ; bootstrapped gate into the comparators
 Ccw_gaten gaten vss 15f
 Ccw_pd pd vss 20f ; power-down lines

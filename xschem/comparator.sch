@@ -548,14 +548,11 @@ C {ipin.sym} -3280 300 1 0 {name=p2 lab=thp}
 C {ipin.sym} 3280 300 1 0 {name=p3 lab=thn}
 C {ipin.sym} -1440 540 3 0 {name=p4 lab=gatep}
 C {ipin.sym} 1440 540 3 0 {name=p5 lab=gaten}
-C {ipin.sym} -4000 -2600 0 0 {name=p6 lab=phi1a}
 C {ipin.sym} -4000 920 0 0 {name=p7 lab=phi1ab}
 C {ipin.sym} -4000 860 0 0 {name=p8 lab=phi2}
 C {ipin.sym} -4000 890 0 0 {name=p9 lab=phi2b}
 C {ipin.sym} -4000 950 0 0 {name=p10 lab=clkc}
-C {ipin.sym} -4000 -2560 0 0 {name=p11 lab=clkcb}
 C {ipin.sym} -2600 -1600 0 0 {name=p12 lab=dl}
-C {ipin.sym} -4000 -2520 0 0 {name=p13 lab=dlb}
 C {opin.sym} 2600 -1240 0 0 {name=p14 lab=q}
 C {opin.sym} -2600 -1240 0 1 {name=p15 lab=qb}
 C {opin.sym} -1100 -2200 0 1 {name=p16 lab=d}

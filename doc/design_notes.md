@@ -347,3 +347,13 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   stayed at zero and every conversion after ready gave code 000111. The copy now starts from the inputs at
   time zero. The bench then reads 0 failures, and the agreement and the SNDR at tt are unchanged (0.0065 mV
   and 60.588 dB, replayed on the same block runs).
+
+## Comparator ports
+
+- **Three comparator inputs reached no device.** phi1a, clkcb and dlb were pins of the comparator that no
+  device inside it used, since the latch fires on clkc, the deadline acts on dl and the input switches
+  take the sample_switch gate and phi1ab. The flash still routed all three to the six comparators, and the
+  stage carried 30 fF of estimated route on clkcb and on dlb for them. The pins, the flash's ports and
+  those route loads are gone, and the comparator benches no longer drive them. The comparator's devices
+  are unchanged (its netlist differs only in the subcircuit line), and at tt the comparator bench reads
+  as before (2 wrong decisions, threshold error -1.75 mV, 2.20 ns) and the flash bench 0 misses.
