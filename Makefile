@@ -68,26 +68,33 @@ stage: all
 	signoff sim signoff/metmdac.toml stage --corner tt
 
 # SOLVER SWEEP
-# Held-input stage runs of five conversions at every corner, outside CI. Every
-# run must finish; a stopped run is listed with the time it stopped.
+# Held-input stage runs of five conversions at every corner, outside CI, with the
+# present solver setting and with trapezoidal integration. Every run must finish;
+# a stopped run is listed with the time it stopped. tools/solver_compare.py pairs
+# the two settings' residues level by level.
 SWEEP_LEVELS := -0.395,-0.370,-0.330,-0.290,-0.210,-0.175,-0.120,-0.090,-0.030,0.000,0.020,0.070,0.090,0.110,0.120,0.200,0.230,0.290,0.330,0.370
 SWEEP_FINE := $(shell seq -f '%.4f' 0.130 0.0005 0.1400 | paste -sd, -)
 SWEEP_JOBS ?= 5
 SWEEP_CORNERS ?= tt,ss_cold,ff_hot
 
-solver-sweep: all
+build/sweeps/stage_hold_trap.sp: benches/stage_hold.sp
 	@mkdir -p build/sweeps
-	-signoff sim sweeps/metmdac_sweeps.toml stage_hold --corner $(SWEEP_CORNERS) \
+	sed 's/method=gear/method=trap/' $< > $@
+	@grep -q 'method=trap' $@ || { echo "no solver option to change in $<"; rm -f $@; exit 1; }
+
+solver-sweep: all build/sweeps/stage_hold_trap.sp
+	-signoff sim sweeps/metmdac_sweeps.toml stage_hold stage_hold_trap --corner $(SWEEP_CORNERS) \
 	  --at level=$(SWEEP_LEVELS),$(SWEEP_FINE) -j $(SWEEP_JOBS) --out build/sweeps/solver \
 	  > build/sweeps/solver.log 2>&1
-	@for run in build/sweeps/solver/spec/stage_hold/*/; do \
-	  name=$$(basename $$run); cpu=$$(sed -n 's/^Total analysis time (seconds) = *//p' $$run/run.log | tail -1); \
+	@for run in build/sweeps/solver/spec/stage_hold*/*/; do \
+	  name=$$(basename $$(dirname $$run))/$$(basename $$run); cpu=$$(sed -n 's/^Total analysis time (seconds) = *//p' $$run/run.log | tail -1); \
 	  if grep -q 'Timestep too small' $$run/run.log; then \
 	    echo "$$name stopped $$(grep -o 'time = [0-9.e+-]*' $$run/run.log | head -1)"; \
 	  elif grep -q '^residue_mv' $$run/run.log; then echo "$$name finished $$cpu s $$(grep '^code\|^residue_mv' $$run/run.log | tr '\n' ' ')"; \
 	  else echo "$$name failed"; fi; \
 	done | tee build/sweeps/solver.txt
 	@echo "$$(grep -c finished build/sweeps/solver.txt) finished, $$(grep -vc finished build/sweeps/solver.txt) stopped or failed"
+	$(PYTHON) tools/solver_compare.py build/sweeps/solver.txt stage_hold stage_hold_trap
 
 # CROSSINGS
 # Each block's shortest bench at the crossings that the ranges allow, outside CI.
