@@ -57,6 +57,10 @@ such items stand in ``signoff/pending``.
        and the sequencer bench's power-down cases with clk stopped, mid-conversion and before ready (row
        sequencer_bench). The logic fault ``tests/faults/powerdown_waits_clock.patch`` clears the flops only
        at a rising clk edge, and row sequencer_reset catches it.
+       Not covered: no output is defined while the supply is still under the devices' thresholds. In
+       ``wake_ramp`` at ss_cold (commit 64a466f) ready sits at 0.57 of the momentary supply up to 0.61 V
+       (0.37 V at most), and the bench's own enable buffer at 0.47 of it. From 0.65 V on every output is
+       at its parked level. The datasheet gives that supply as the one above which outputs are valid.
    * - R7
      - The CMFB charge does not survive power-down, so the first residue after wake-up is off.
      - Serious

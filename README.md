@@ -142,9 +142,10 @@ nearly all independent ngspice runs of one thread each, so it scales with the nu
   kit's device generators and paint their routes, and the build writes `build/layout/ota.gds` and
   `build/layout/cap_array.gds`. The capacitor array is a 6 x 6 common-centroid grid with a ring of 20
   dummies, the feedback units at the centre and TopMetal1 top-plate straps over a grounded Metal5 mesh. The
-  OTA's input pair is common centroid in two rows with dummies at the row ends, the sinks and loads are
-  interdigitated and the boosters are mirrored about the axis. Each NMOS cascode booster's capacitor has a
-  15 kOhm rppd in series, placed beside the input pair. Each drawn block has its own configuration of
+  OTA fits 59.56 x 79.18 um. Its input pair is one common-centroid row with dummies at the row ends, the
+  sinks and loads are interdigitated and the boosters are mirrored about the axis. Each NMOS cascode
+  booster's capacitor has a 15 kOhm rppd in series, placed outside the supply risers, level with the input
+  pair. Each drawn block has its own configuration of
   kind analog (`signoff/ota.toml`, `signoff/cap_array.toml`) with DRC, LVS and one row on the block alone,
   and every bench of `signoff/metmdac.toml` simulates both blocks extracted (capacitance only).
   `tools/layout_png.py` draws `doc/ota.png` and `doc/cap_array.png`.

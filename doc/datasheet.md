@@ -61,6 +61,10 @@ from -3 to 3 and vref = 0.4 V. The macro runs from one supply of 1.08 to 1.32 V 
   the end of hold.
 - After enable rises, ready follows within 8 clk cycles. enable low powers the stage down at once, with or
   without a clock.
+- At power-up the outputs are valid once vdd has passed 0.65 V with enable held low. Below that no device
+  is above threshold at ss_cold, and ready sits near 0.57 of the momentary supply (`wake_ramp` at ss_cold,
+  `signoff sim` on commit 64a466f, supply ramped from 0 to 1.08 V in 200 ns). The chip's receivers of
+  ready must be held in reset until then.
 
 ## Performance
 
