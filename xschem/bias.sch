@@ -258,7 +258,7 @@ C {iopin.sym} -680 -560 0 0 {name=p11 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Min
 model=sg13_lv_nmos
 spiceprefix=X
-w=10u
+w=8.5u
 l=1u
 ng=1
 m=1}
@@ -334,7 +334,7 @@ C {sg13g2_pr/rppd.sym} 1420 300 0 0 {name=Rlo
 model=rppd
 spiceprefix=X
 w=2u
-l=164u
+l=131.5u
 b=0
 m=1
 body=vss}
@@ -402,7 +402,7 @@ C {sg13g2_pr/rppd.sym} 2620 300 0 0 {name=Rvx
 model=rppd
 spiceprefix=X
 w=2u
-l=246u
+l=197.5u
 b=0
 m=1
 body=vss}
@@ -508,7 +508,7 @@ C {sg13g2_pr/rppd.sym} 5720 -240 0 0 {name=Rhi
 model=rppd
 spiceprefix=X
 w=2u
-l=148u
+l=118.5u
 b=0
 m=1
 body=vss}
@@ -622,7 +622,11 @@ C {lab_pin.sym} 5580 -250 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 5660 -310 0 0 {name=l74 sig_type=std_logic lab=vhisup}
 C {lab_pin.sym} 5580 200 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 5660 140 0 0 {name=l76 sig_type=std_logic lab=vhic}
-T {unit NMOS, 9.35 uA} 105 194 0 0 0.2 0.2 {layer=8}
+T {8.5 um: the 10 um mirrors
+carry 1.26 to 1.33 times
+the input, above the width
+ratio, for the OTA's GBW
+at slow-hot} 105 194 0 0 0.2 0.2 {layer=8}
 T {takes the input current in power-down} 445 194 0 0 0.2 0.2 {layer=8}
 T {wire load, long route to the OTA} 215 112 0 0 0.2 0.2 {layer=8}
 T {same density as the OTA headers} 905 -366 0 0 0.2 0.2 {layer=8}
@@ -638,7 +642,7 @@ T {wire load} 1715 92 0 0 0.2 0.2 {layer=8}
 T {internal net} 1295 -238 0 0 0.2 0.2 {layer=8}
 T {unit PMOS} 1505 -206 0 0 0.2 0.2 {layer=8}
 T {four times the booster cascode} 1505 -46 0 0 0.2 0.2 {layer=8}
-T {0.2 V at 9.35 uA} 1540 294 0 0 0.2 0.2 {layer=8}
+T {0.2 V at 12.1 uA} 1540 294 0 0 0.2 0.2 {layer=8}
 T {same density as the OTA headers} 2105 -366 0 0 0.2 0.2 {layer=8}
 T {wire load} 2315 72 0 0 0.2 0.2 {layer=8}
 T {internal net} 1895 -238 0 0 0.2 0.2 {layer=8}
@@ -650,7 +654,7 @@ T {header} 2705 -366 0 0 0.2 0.2 {layer=8}
 T {wire load} 2915 12 0 0 0.2 0.2 {layer=8}
 T {internal net} 2495 -238 0 0 0.2 0.2 {layer=8}
 T {unit PMOS} 2705 -206 0 0 0.2 0.2 {layer=8}
-T {0.3 V at 9.35 uA} 2740 294 0 0 0.2 0.2 {layer=8}
+T {0.3 V at 12.1 uA} 2740 294 0 0 0.2 0.2 {layer=8}
 T {2 pF, holds vx against top-plate charge} 2815 132 0 0 0.2 0.2 {layer=8}
 T {header} 3405 -366 0 0 0.2 0.2 {layer=8}
 T {wire load} 3755 -68 0 0 0.2 0.2 {layer=8}
@@ -670,7 +674,7 @@ T {wire load} 6195 -128 0 0 0.2 0.2 {layer=8}
 T {wire load} 6195 52 0 0 0.2 0.2 {layer=8}
 T {internal net} 5595 -258 0 0 0.2 0.2 {layer=8}
 T {internal net} 5595 192 0 0 0.2 0.2 {layer=8}
-T {0.18 V at 9.35 uA} 5840 -246 0 0 0.2 0.2 {layer=8}
+T {0.18 V at 12.1 uA} 5840 -246 0 0 0.2 0.2 {layer=8}
 T {four times the booster cascode} 5805 -106 0 0 0.2 0.2 {layer=8}
 T {cascode, keeps the mirror at the diode's drain voltage} 5805 54 0 0 0.2 0.2 {layer=8}
 T {unit NMOS} 5805 214 0 0 0.2 0.2 {layer=8}
