@@ -347,3 +347,35 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   stayed at zero and every conversion after ready gave code 000111. The copy now starts from the inputs at
   time zero. The bench then reads 0 failures, and the agreement and the SNDR at tt are unchanged (0.0065 mV
   and 60.588 dB, replayed on the same block runs).
+
+## Bias current at slow-hot
+
+- **The OTA's unity-gain frequency missed with slow devices and passives at 85 C and 1.08 V** (82.4 MHz
+  against the 90 MHz row, ``make crossings``, while tt at 85 C read 90.4 MHz). The input pair runs near weak
+  inversion, where its gm at a fixed current falls as the temperature rises, and the slow devices take
+  more. We raised the current in the bias leaf and left the OTA as drawn. The input diode is now 8.5 um
+  wide against the 10 um of every mirror fed from it, so the bias branches, the OTA's tail and loads, the
+  boosters and the common-mode replica all scale together and each keeps its share. Note that the ratio is
+  larger than the widths give. In the kit's model a narrower NMOS at L = 1 um has a higher threshold, so
+  the diode sits higher and the 10 um devices at its gate voltage carry 1.26 times the input at ff_hot,
+  1.30 at tt and 1.33 at ss_cold instead of 1.18. The rppd of vlo, vx and vhi are shortened to 131.5,
+  197.5 and 118.5 um, which keeps the three references within 8 mV of their former values at tt, ss_cold
+  and ff_hot. Each width was tried with its resistors retuned (``ota_gbw``):
+
+| Input diode | Mirror ratio at tt | GBW at slow-hot | GBW at tt |
+|---|---|---|---|
+| 10 um, before | 1 | 82.4 MHz | 99.7 MHz |
+| 9 um | 1.18 | 90.9 MHz | 110.5 MHz |
+| 8.5 um, taken | 1.30 | 95.8 MHz | 116.6 MHz |
+| 8 um | 1.42 | 100.9 MHz | 123.2 MHz |
+
+  The 9 um diode leaves 1% of margin. The 8 um diode spends a further 8% of the amplifier's supply current
+  for 5 MHz, and its gain at slow-hot is 85.8 dB against 86.5 dB with 8.5 um and 88.2 dB before
+  (``ota_hold``). Raising vbp alone (a 12.5 um NMOS under the vbp diode) also reached about 100 MHz, but
+  the NMOS cascode boosters take their tail from vbp and their sinks from the input diode, so their legs
+  would have lost current while those of the PMOS boosters gained it.
+
+  At tt the stage's active power rises from 0.331 to 0.404 mW and its residue error moves from 0.372 to
+  0.324 mV (``stage``). Every phase margin stays at 69.3 deg or more at the corners and crossings, the
+  booster margins rise at the three corners and at slow-hot, and the input-referred noise rises by at most
+  2.1 uV (``loop``, ``noise``).
