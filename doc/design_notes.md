@@ -376,6 +376,7 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   would have lost current while those of the PMOS boosters gained it.
 
   At tt the stage's active power rises from 0.331 to 0.404 mW and its residue error moves from 0.372 to
-  0.324 mV (``stage``). Every phase margin stays at 69.3 deg or more at the corners and crossings, the
+  0.324 mV (``stage``). At slow-hot the stage still converts 24 of 24, with a residue error of 0.220 mV
+  against 0.216 mV before. Every phase margin stays at 69.3 deg or more at the corners and crossings, the
   booster margins rise at the three corners and at slow-hot, and the input-referred noise rises by at most
   2.1 uV (``loop``, ``noise``).
