@@ -69,21 +69,28 @@ stage: all
 
 # SOLVER SWEEP
 # Held-input stage runs of five conversions at every corner, outside CI, with the
-# present solver setting and with trapezoidal integration. Every run must finish;
-# a stopped run is listed with the time it stopped. tools/solver_compare.py pairs
-# the two settings' residues level by level.
+# present solver setting and a candidate (trapezoidal integration, or reltol 2e-3
+# with SWEEP_CANDIDATE=stage_hold_reltol). Every run must finish; a stopped run is
+# listed with the time it stopped. tools/solver_compare.py pairs the two settings'
+# residues level by level.
 SWEEP_LEVELS := -0.395,-0.370,-0.330,-0.290,-0.210,-0.175,-0.120,-0.090,-0.030,0.000,0.020,0.070,0.090,0.110,0.120,0.200,0.230,0.290,0.330,0.370
 SWEEP_FINE := $(shell seq -f '%.4f' 0.130 0.0005 0.1400 | paste -sd, -)
 SWEEP_JOBS ?= 5
 SWEEP_CORNERS ?= tt,ss_cold,ff_hot
+SWEEP_CANDIDATE ?= stage_hold_trap
 
 build/sweeps/stage_hold_trap.sp: benches/stage_hold.sp
 	@mkdir -p build/sweeps
 	sed 's/method=gear/method=trap/' $< > $@
 	@grep -q 'method=trap' $@ || { echo "no solver option to change in $<"; rm -f $@; exit 1; }
 
-solver-sweep: all build/sweeps/stage_hold_trap.sp
-	-signoff sim sweeps/metmdac_sweeps.toml stage_hold stage_hold_trap --corner $(SWEEP_CORNERS) \
+build/sweeps/stage_hold_reltol.sp: benches/stage_hold.sp
+	@mkdir -p build/sweeps
+	sed 's/reltol=1e-3/reltol=2e-3/' $< > $@
+	@grep -q 'reltol=2e-3' $@ || { echo "no solver option to change in $<"; rm -f $@; exit 1; }
+
+solver-sweep: all build/sweeps/$(SWEEP_CANDIDATE).sp
+	-signoff sim sweeps/metmdac_sweeps.toml stage_hold $(SWEEP_CANDIDATE) --corner $(SWEEP_CORNERS) \
 	  --at level=$(SWEEP_LEVELS),$(SWEEP_FINE) -j $(SWEEP_JOBS) --out build/sweeps/solver \
 	  > build/sweeps/solver.log 2>&1
 	@for run in build/sweeps/solver/spec/stage_hold*/*/; do \
@@ -94,7 +101,7 @@ solver-sweep: all build/sweeps/stage_hold_trap.sp
 	  else echo "$$name failed"; fi; \
 	done | tee build/sweeps/solver.txt
 	@echo "$$(grep -c finished build/sweeps/solver.txt) finished, $$(grep -vc finished build/sweeps/solver.txt) stopped or failed"
-	$(PYTHON) tools/solver_compare.py build/sweeps/solver.txt stage_hold stage_hold_trap
+	$(PYTHON) tools/solver_compare.py build/sweeps/solver.txt stage_hold $(SWEEP_CANDIDATE)
 
 # CROSSINGS
 # Each block's shortest bench at the crossings that the ranges allow, outside CI.
