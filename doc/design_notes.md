@@ -421,3 +421,17 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   against 0.216 mV before. Every phase margin stays at 69.3 deg or more at the corners and crossings, the
   booster margins rise at the three corners and at slow-hot, and the input-referred noise rises by at most
   2.1 uV (``loop``, ``noise``).
+
+## Solver setting
+
+- **Trapezoidal integration moves the residue, and reltol 2e-3 saves too little.** Short runs had shown
+  each of them cutting a held-input stage run by about a quarter. `make solver-sweep` on commit c2cb341
+  first ran the present setting (gear, reltol 1e-3) at all 41 levels of each corner, six runs sharing the
+  cores with two other jobs. All 123 finished, in 158 to 260 s of one thread a run at tt, 175 to 228 s at
+  ss_cold and 160 to 231 s at ff_hot. The trapezoidal runs that followed read every one of the first ten
+  tt levels (-0.395 to 0 V) 0.059 to 0.075 mV above the present setting's residue, over the 0.05 mV that a
+  new setting may move it, so the sweep was stopped there and trapezoidal integration is not taken. It was
+  26% cheaper on those levels (1387 against 1873 s).
+- The same ten levels with reltol 2e-3 stayed within 0.023 mV of the present setting, at 8% less CPU (1728
+  s). On the stage-level decks, which are most of the CI run, that would leave the run near 320 of its 300
+  CPU-minutes, so the whole sweep was not run for it and the stage-level decks keep gear with reltol 1e-3.
