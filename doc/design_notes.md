@@ -433,5 +433,6 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   new setting may move it, so the sweep was stopped there and trapezoidal integration is not taken. It was
   26% cheaper on those levels (1387 against 1873 s).
 - The same ten levels with reltol 2e-3 stayed within 0.023 mV of the present setting, at 8% less CPU (1728
-  s). On the stage-level decks, which are most of the CI run, that would leave the run near 320 of its 300
-  CPU-minutes, so the whole sweep was not run for it and the stage-level decks keep gear with reltol 1e-3.
+  s). The stage-level decks are most of the CI run, so by our estimate the run would still take about 320
+  CPU-minutes against its 300. The whole sweep was not run for it, and the stage-level decks keep gear with
+  reltol 1e-3.
