@@ -919,7 +919,7 @@ C {lab_wire.sym} -80 -620 0 0 {name=l158 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 0 -440 0 1 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 -320 0 1 {name=l160 sig_type=std_logic lab=vdd}
 T {same density as the load} -535 -792 0 0 0.2 0.2 {layer=8}
-T {2 units, 19 uA} -535 -672 0 0 0.2 0.2 {layer=8}
+T {2 units, 25 uA} -535 -672 0 0 0.2 0.2 {layer=8}
 T {weak inversion, 0.15 V at the high swing end} -535 -552 0 0 0.2 0.2 {layer=8}
 T {weak inversion, 0.15 V at the low swing end} -535 -312 0 0 0.2 0.2 {layer=8}
 T {half the tail plus one load; half the unit's W/L for less gm and noise} -535 -152 0 0 0.2 0.2 {layer=8}
@@ -952,7 +952,7 @@ T {quarter unit, matches the vbnc diode} -1275 168 0 0 0.2 0.2 {layer=8}
 T {half unit sink, wider against the narrow-width threshold rise} -925 288 0 1 0.2 0.2 {layer=8}
 T {half unit sink, wider against the narrow-width threshold rise} -1275 288 0 0 0.2 0.2 {layer=8}
 T {same density as the load} 535 -792 0 1 0.2 0.2 {layer=8}
-T {2 units, 19 uA} 535 -672 0 1 0.2 0.2 {layer=8}
+T {2 units, 25 uA} 535 -672 0 1 0.2 0.2 {layer=8}
 T {weak inversion, 0.15 V at the high swing end} 535 -552 0 1 0.2 0.2 {layer=8}
 T {weak inversion, 0.15 V at the low swing end} 535 -312 0 1 0.2 0.2 {layer=8}
 T {half the tail plus one load; half the unit's W/L for less gm and noise} 535 -152 0 1 0.2 0.2 {layer=8}
@@ -985,6 +985,6 @@ T {quarter unit, matches the vbnc diode} 1275 168 0 1 0.2 0.2 {layer=8}
 T {half unit sink, wider against the narrow-width threshold rise} 925 288 0 0 0.2 0.2 {layer=8}
 T {half unit sink, wider against the narrow-width threshold rise} 1275 288 0 1 0.2 0.2 {layer=8}
 T {same density as the tail, so the drop matches the bias} 25 -792 0 0 0.2 0.2 {layer=8}
-T {14 units, 131 uA} 25 -672 0 0 0.2 0.2 {layer=8}
+T {14 units, 170 uA} 25 -672 0 0 0.2 0.2 {layer=8}
 T {0.5 um has the lowest mid-rail threshold} 25 -432 0 0 0.2 0.2 {layer=8}
 T {about 3 kOhm with the NMOS at ss_cold} 25 -312 0 0 0.2 0.2 {layer=8}
