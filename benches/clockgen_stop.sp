@@ -25,7 +25,7 @@ Vrun runsrc 0 PWL(0n 0 11n 0 11.2n {vdd} 110.5n {vdd} 110.7n 0 211n 0 211.2n {vd
 Xrunbuf run runsrc vbench 0 sg13g2_buf_2
 
 * CLOCK GENERATOR AND LOADS
-Xclockgen clk run phi1 phi1b phi1a phi1ab phi2 phi2b phi2a phi2ab clkc clkcb dl dlb ph2o ph2ao vdd 0 clockgen
+Xclockgen clk run phi1 phi1b phi1a phi1ab phi2 phi2b phi2a phi2ab clkc dl ph2o ph2ao vdd 0 clockgen
 Cphi1 phi1 0 100f
 Cphi1b phi1b 0 100f
 Cphi1a phi1a 0 150f
@@ -35,16 +35,14 @@ Cphi2b phi2b 0 300f
 Cphi2a phi2a 0 150f
 Cphi2ab phi2ab 0 150f
 Cclkc clkc 0 100f
-Cclkcb clkcb 0 100f
 Cdl dl 0 60f
-Cdlb dlb 0 60f
 Cph2o ph2o 0 100f
 Cph2ao ph2ao 0 100f
 
 * The phases start parked, as run low holds them. Without this, gmin stepping
 * fails at ff_hot.
 .nodeset v(phi1)=0 v(phi1b)={vdd} v(phi1a)={vdd} v(phi1ab)=0 v(phi2)=0 v(phi2b)={vdd} v(phi2a)=0
-+ v(phi2ab)={vdd} v(clkc)=0 v(clkcb)={vdd} v(dl)=0 v(dlb)={vdd} v(ph2o)=0 v(ph2ao)=0
++ v(phi2ab)={vdd} v(clkc)=0 v(dl)=0 v(ph2o)=0 v(ph2ao)=0
 .option method=gear reltol=1e-4 rshunt=1e10
 .control
 set num_threads=1

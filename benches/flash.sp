@@ -30,7 +30,7 @@ Vclk_source clk_source 0 pulse(0 {vdd} 10n 0.2n 0.2n 99.8n 200n)
 Xclk_buffer clk clk_source vbench 0 sg13g2_buf_1
 Vrun_source run_source 0 pwl(0 0 11n 0 11.2n {vdd})
 Xrun_buffer run run_source vbench 0 sg13g2_buf_1
-Xclockgen clk run phi1 phi1b phi1a phi1ab phi2 phi2b phi2a phi2ab clkc clkcb dl dlb ph2o ph2ao vdd 0 clockgen
+Xclockgen clk run phi1 phi1b phi1a phi1ab phi2 phi2b phi2a phi2ab clkc dl ph2o ph2ao vdd 0 clockgen
 
 * SAMPLERS
 * The MDAC's input switches make gatep and gaten. Their plates face top plates
@@ -56,7 +56,7 @@ XCbn7 vx bn7 cap_cmim w=12.86u l=12.86u m=1
 Vvx vx 0 0.3
 
 * FLASH
-Xflash vinp vinn vrefp vrefm gatep gaten phi1a phi1ab phi2 phi2b clkc clkcb dl dlb
+Xflash vinp vinn vrefp vrefm gatep gaten phi1ab phi2 phi2b clkc dl
 + q0 q1 q2 q3 q4 q5 qb0 qb1 qb2 qb3 qb4 qb5 d0 d1 d2 d3 d4 d5 vdd 0 flash
 
 * LOADS
@@ -76,9 +76,7 @@ Cphi1ab phi1ab 0 40f
 Cphi2 phi2 0 120f
 Cphi2b phi2b 0 130f
 Cclkc clkc 0 30f
-Cclkcb clkcb 0 30f
 Cdl dl 0 30f
-Cdlb dlb 0 30f
 Cph2o ph2o 0 30f
 Cph2ao ph2ao 0 30f
 Cq0 q0 0 20f

@@ -58,7 +58,7 @@ Xqb4_buffer qb4 qb4_source vbench 0 sg13g2_buf_1
 Xqb5_buffer qb5 qb5_source vbench 0 sg13g2_buf_1
 
 * CLOCK GENERATOR AND MDAC
-Xclockgen clk run phi1 phi1b phi1a phi1ab phi2 phi2b phi2a phi2ab clkc clkcb dl dlb ph2o ph2ao vdd 0 clockgen
+Xclockgen clk run phi1 phi1b phi1a phi1ab phi2 phi2b phi2a phi2ab clkc dl ph2o ph2ao vdd 0 clockgen
 Xmdac vinp vinn resp resn vrefp vrefm vcm ibias gatep gaten
 + q0 q1 q2 q3 q4 q5 qb0 qb1 qb2 qb3 qb4 qb5
 + phi1 phi1b phi1a phi1ab phi2 phi2b pd pdb pre preb vdd 0 mdac
@@ -67,7 +67,7 @@ Xmdac vinp vinn resp resn vrefp vrefm vcm ibias gatep gaten
 * The ladder and comparators load the input, the references and the phases as
 * in the stage, but their decisions reach only dummy loads: the DAC takes the
 * forced codes.
-Xflash vinp vinn vrefp vrefm gatep gaten phi1a phi1ab phi2 phi2b clkc clkcb dl dlb
+Xflash vinp vinn vrefp vrefm gatep gaten phi1ab phi2 phi2b clkc dl
 + fq0 fq1 fq2 fq3 fq4 fq5 fqb0 fqb1 fqb2 fqb3 fqb4 fqb5 fd0 fd1 fd2 fd3 fd4 fd5 vdd 0 flash
 Xcode_loads fd0 fd1 fd2 fd3 fd4 fd5 vbench vbench bench_code_loads
 Cfq0 fq0 0 10f
@@ -98,9 +98,7 @@ Ccw_phi1ab phi1ab 0 30f
 Ccw_phi2 phi2 0 40f
 Ccw_phi2b phi2b 0 40f
 Ccw_clkc clkc 0 30f
-Ccw_clkcb clkcb 0 30f
 Ccw_dl dl 0 30f
-Ccw_dlb dlb 0 30f
 Ccw_gatep gatep 0 15f
 Ccw_gaten gaten 0 15f
 Ccw_pd pd 0 20f

@@ -22,7 +22,7 @@ Xrunbuf run runsrc vbench 0 sg13g2_buf_2
 Vend endsrc 0 PWL(0 0 {run_fall + 12e-9} 0 {run_fall + 12.1e-9} 1)
 
 * CLOCK GENERATOR AND LOADS
-Xclockgen clk run phi1 phi1b phi1a phi1ab phi2 phi2b phi2a phi2ab clkc clkcb dl dlb ph2o ph2ao vdd 0 clockgen
+Xclockgen clk run phi1 phi1b phi1a phi1ab phi2 phi2b phi2a phi2ab clkc dl ph2o ph2ao vdd 0 clockgen
 Cphi1 phi1 0 100f
 Cphi1b phi1b 0 100f
 Cphi1a phi1a 0 150f
@@ -32,9 +32,7 @@ Cphi2b phi2b 0 300f
 Cphi2a phi2a 0 150f
 Cphi2ab phi2ab 0 150f
 Cclkc clkc 0 100f
-Cclkcb clkcb 0 100f
 Cdl dl 0 60f
-Cdlb dlb 0 60f
 Cph2o ph2o 0 100f
 Cph2ao ph2ao 0 100f
 

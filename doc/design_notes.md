@@ -275,6 +275,37 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   clkc and dl latches keep the race they had (0.30 V on clkc at tt, inside a window of about 50 ps). That
   fault stays listed.
 
+## OTA area
+
+- **The drawn OTA took 55 x 100 um against its 60 x 80 um area budget.** About half of the height was
+  routing channels. Every row had a channel of strip lanes below it and one of gate lanes above it, each
+  with 0.6 um of clearance on both sides, and the input pair filled two rows. One channel now lies between
+  two rows, with the lower row's gate lanes a lane pitch from the upper row's strip lanes. The strip lanes
+  of the two rows of 10 um fingers (sinks and NMOS cascodes, tail and loads) run over the devices, starting
+  1 um above the ring. The input pair is one common-centroid row (inp, inn, inn, inp, inn, inp, inp, inn,
+  three fingers each) with dummies at the ends, so every input device sits at one height and the sequence
+  cancels a gradient along the row. The outline in the GDS is 59.56 x 79.18 um (4716 um2), with DRC clean
+  and LVS matched (``signoff/ota.toml``).
+- The summing node lanes now lie between the tail lane and the tail row's vdd ring, and the output lanes
+  no longer face them. In the extracted netlist the coupling of sump and sumn to the outputs fell from 0.25
+  to 0.37 fF to under 0.08 fF, and sump to sumn rose from 3.07 to 3.59 fF. The total wiring capacitance
+  fell from 842 to 813 fF. The figures of the earlier layout below are from the CI run of e3522c7.
+
+| Bench, figure | Corner | 55 x 100 um | 59.56 x 79.18 um |
+|---|---|---|---|
+| ``ota_gbw``, unity-gain frequency | tt, ss_cold, ff_hot | 99.7, 99.7, 99.9 MHz | 100.1, 100.1, 100.3 MHz |
+| ``loop``, differential, common-mode and booster phase margins | tt | 82.1, 75.0, 72.8 deg | 82.1, 75.5, 72.3 deg |
+| ``stage``, misses and residue error | tt | 0, 0.372 mV | 0, 0.199 mV |
+
+- **The resistor cell's substrate tie came too close to the wells.** With the pair in one row the booster
+  rppd no longer fits beside it, and it was moved outside the supply risers, between the PMOS row of the
+  NMOS cascode boosters and the tail row. The cell's own tie ring is 11.9 um tall and left less than the
+  0.24 um of NW.f to both wells. It now sits at 27.5 um from the axis, clear of the booster row's well, and
+  0.2 um below the middle of the gap, clear of the tail row's well. The plate reaches it over TopMetal1.
+- **The summing node risers fell under the Metal4 minimum area.** sump and sumn had Metal4 risers that
+  joined their lanes in the two input rows. With one row each riser shrank to a single via pad (M4.d), so
+  the risers were removed and both ports sit on their Metal3 lanes.
+
 ## Crossings
 
 - **The comparator deadline ran late with fast devices and slow passives.** ``make crossings`` read
@@ -376,3 +407,61 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   ss_cold and ff_hot, and so it does in 10 ps steps around the instants above. The levels left are the
   coupling of the clk and run edges that the bench also reads with no race at all. The longest park in the
   sweep is 2.81 ns at ss_cold (run 7.0 ns after clk fell), off the bench's 1 ns grid.
+
+## Comparator ports
+
+- **Three comparator inputs reached no device.** phi1a, clkcb and dlb were pins of the comparator that no
+  device inside it used, since the latch fires on clkc, the deadline acts on dl and the input switches
+  take the sample_switch gate and phi1ab. The flash still routed all three to the six comparators, and the
+  stage carried 30 fF of estimated route on clkcb and on dlb for them. The pins, the flash's ports and
+  those route loads are gone, and the comparator benches no longer drive them. The comparator's devices
+  are unchanged (its netlist differs only in the subcircuit line), and at tt the comparator bench reads
+  as before (2 wrong decisions, threshold error -1.75 mV, 2.20 ns) and the flash bench 0 misses.
+
+## Bias current at slow-hot
+
+- **The OTA's unity-gain frequency missed with slow devices and passives at 85 C and 1.08 V** (82.4 MHz
+  against the 90 MHz row, ``make crossings``, while tt at 85 C read 90.4 MHz). The input pair runs near weak
+  inversion, where its gm at a fixed current falls as the temperature rises, and the slow devices take
+  more. We raised the current in the bias leaf and left the OTA as drawn. The input diode is now 8.5 um
+  wide against the 10 um of every mirror fed from it, so the bias branches, the OTA's tail and loads, the
+  boosters and the common-mode replica all scale together and each keeps its share. Note that the ratio is
+  larger than the widths give. In the kit's model a narrower NMOS at L = 1 um has a higher threshold, so
+  the diode sits higher and the 10 um devices at its gate voltage carry 1.26 times the input at ff_hot,
+  1.30 at tt and 1.33 at ss_cold instead of 1.18. The rppd of vlo, vx and vhi are shortened to 131.5,
+  197.5 and 118.5 um, which keeps the three references within 8 mV of their former values at tt, ss_cold
+  and ff_hot. Each width was tried with its resistors retuned (``ota_gbw``):
+
+| Input diode | Mirror ratio at tt | GBW at slow-hot | GBW at tt |
+|---|---|---|---|
+| 10 um, before | 1 | 82.4 MHz | 99.7 MHz |
+| 9 um | 1.18 | 90.9 MHz | 110.5 MHz |
+| 8.5 um, taken | 1.30 | 95.8 MHz | 116.6 MHz |
+| 8 um | 1.42 | 100.9 MHz | 123.2 MHz |
+
+  The 9 um diode leaves 1% of margin. The 8 um diode spends a further 8% of the amplifier's supply current
+  for 5 MHz, and its gain at slow-hot is 85.8 dB against 86.5 dB with 8.5 um and 88.2 dB before
+  (``ota_hold``). Raising vbp alone (a 12.5 um NMOS under the vbp diode) also reached about 100 MHz, but
+  the NMOS cascode boosters take their tail from vbp and their sinks from the input diode, so their legs
+  would have lost current while those of the PMOS boosters gained it.
+
+  At tt the stage's active power rises from 0.331 to 0.404 mW and its residue error moves from 0.372 to
+  0.324 mV (``stage``). At slow-hot the stage still converts 24 of 24, with a residue error of 0.220 mV
+  against 0.216 mV before. Every phase margin stays at 69.3 deg or more at the corners and crossings, the
+  booster margins rise at the three corners and at slow-hot, and the input-referred noise rises by at most
+  2.1 uV (``loop``, ``noise``).
+
+## Solver setting
+
+- **Trapezoidal integration moves the residue, and reltol 2e-3 saves too little.** Short runs had shown
+  each of them cutting a held-input stage run by about a quarter. `make solver-sweep` on commit c2cb341
+  first ran the present setting (gear, reltol 1e-3) at all 41 levels of each corner, six runs sharing the
+  cores with two other jobs. All 123 finished, in 158 to 260 s of one thread a run at tt, 175 to 228 s at
+  ss_cold and 160 to 231 s at ff_hot. The trapezoidal runs that followed read every one of the first ten
+  tt levels (-0.395 to 0 V) 0.059 to 0.075 mV above the present setting's residue, over the 0.05 mV that a
+  new setting may move it, so the sweep was stopped there and trapezoidal integration is not taken. It was
+  26% cheaper on those levels (1387 against 1873 s).
+- The same ten levels with reltol 2e-3 stayed within 0.023 mV of the present setting, at 8% less CPU (1728
+  s). The stage-level decks are most of the CI run, so by our estimate the run would still take about 320
+  CPU-minutes against its 300. The whole sweep was not run for it, and the stage-level decks keep gear with
+  reltol 1e-3.
