@@ -220,9 +220,9 @@ such items stand in ``signoff/pending``.
      - With slow devices and passives at 85 C and 1.08 V the OTA's unity-gain frequency is 82.4 MHz, under
        the project's 90 MHz row, and none of the three corners covers that case.
      - Minor
-     - The case joins the crossings, with the stage bench. The stage converts 24 of 24 there with 0.216 mV,
-       so settling holds; the drawn OTA is kept and the row stands in ``signoff/pending`` with the stage's
-       figure.
+     - The case joins the crossings, with the stage bench. The bias leaf's input diode now feeds every
+       mirror at about 1.3 times the input current, and the OTA reads 96.1 MHz there, with the stage
+       converting 24 of 24 with 0.289 mV.
      - ``make crossings`` (``doc/crossings.md``).
    * - V7
      - The planted circuit fault reran the 25-cycle stage bench at tt alone after the rows, 15 minutes of CI.

@@ -60,8 +60,9 @@ loads. The verdict of `signoff/metmdac.toml` is SIGNOFF OPEN, with every failing
 One row misses and is listed in `signoff/pending`: the comparators decide wrongly at 1 mV from a threshold
 (2, 4 and 3). Every other row is met at every corner. The residue error also meets the stretch row of 0.1%
 of full scale (0.8 mV), which gates nothing. `doc/crossings.md` has the blocks' benches at the crossings of
-supply, temperature and passives, where the OTA's unity-gain frequency misses with slow devices and passives
-at 85 C and 1.08 V (82.4 MHz) while the stage there converts 24 of 24 with 0.216 mV.
+supply, temperature and passives, where every row but that one is met. With slow devices and passives at
+85 C and 1.08 V, the slowest case for settling, the OTA reads 96.1 MHz and the stage converts 24 of 24 with
+0.289 mV.
 
 All three planted faults of `signoff/metmdac.toml` were caught in that run (274 s for the three), and both
 of `signoff/cap_array.toml`.

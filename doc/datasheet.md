@@ -143,7 +143,7 @@ One row misses and is listed as open: the comparators decide wrongly at 1 mV fro
 wrong decisions), because the tap pairs sag under the comparators' plate charge and the comparator's own
 trip moves with the corner. The stage still converts every level of its benches correctly, because each
 threshold has vref/8 of redundancy behind it. Outside CI, slow devices and passives at 85 C and 1.08 V give
-the OTA 82.4 MHz against its 90 MHz row, while the stage there converts 24 of 24 with 0.216 mV
+the OTA 96.1 MHz against its 90 MHz row, and the stage there converts 24 of 24 with 0.289 mV
 (`doc/crossings.md`).
 
 The stage's residue also meets the stretch row of 0.1% of full scale at every corner, and the converter

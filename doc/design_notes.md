@@ -417,6 +417,11 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   those route loads are gone, and the comparator benches no longer drive them. The comparator's devices
   are unchanged (its netlist differs only in the subcircuit line), and at tt the comparator bench reads
   as before (2 wrong decisions, threshold error -1.75 mV, 2.20 ns) and the flash bench 0 misses.
+- With the settle filter in place, the clock generator's clkcb and dlb chains (a predriver and a driver
+  each) fed nothing but their own wire loads, so both chains and their ports are removed. The clock
+  generator's rows at tt, ss_cold and ff_hot moved by at most 0.03 ns (deadline delay at ss_cold, 11.53 to
+  11.50 ns) and 3 mV (stop runts), and the run-edge sweep (0.25 ns steps) still reads every output within
+  18 mV of its parked level at the three corners.
 
 ## Bias current at slow-hot
 
