@@ -421,7 +421,7 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   each) fed nothing but their own wire loads, so both chains and their ports are removed. The clock
   generator's rows at tt, ss_cold and ff_hot moved by at most 0.03 ns (deadline delay at ss_cold, 11.53 to
   11.50 ns) and 3 mV (stop runts), and the run-edge sweep (0.25 ns steps) still reads every output within
-  18 mV of its parked level at the three corners.
+  18.1 mV of its parked level at the three corners, with the longest park 2.81 ns at ss_cold.
 
 ## Bias current at slow-hot
 
