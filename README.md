@@ -22,8 +22,8 @@ around a gain-boosted folded-cascode OTA. It runs from one 1.08 to 1.32 V supply
 
 ## Results
 
-The figures below come from one run of `.ci/run` (`make test`) on a clean clone of commit e3522c7, on
-2026-12-21, with an empty HOME on 8 cores. The OTA and the capacitor array are simulated from their
+The figures below come from one run of `.ci/run` (`make test`) on a clean clone of commit da07f78, on
+2026-12-22, with an empty HOME on 8 cores. The OTA and the capacitor array are simulated from their
 extracted layouts (capacitance only) in every bench; every other leaf is its schematic with estimated wire
 loads. The verdict of `signoff/metmdac.toml` is SIGNOFF OPEN, with every failing item listed in
 `signoff/pending`, and `signoff/ota.toml` and `signoff/cap_array.toml` end SIGNOFF PASS. The datasheet
@@ -32,29 +32,29 @@ loads. The verdict of `signoff/metmdac.toml` is SIGNOFF OPEN, with every failing
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Conversions with a wrong bit or a residue error over 1.6 mV (24 conversions) | 0 | 0 | 0 | 0 |
-| Residue error at end of hold | 1.6 mV | 0.372 mV | 0.264 mV | 0.461 mV |
-| Active power at 5 MS/s | 1.2 mW | 0.331 mW | | |
-| Differential loop phase margin, hold | 60 deg | 82.1 deg | 83.5 deg | 80.6 deg |
-| Common-mode loop phase margin, worse of hold and track | 60 deg | 75.0 deg | 74.2 deg | 75.7 deg |
-| Worst booster phase margin | 60 deg | 72.8 deg | 73.0 deg | 71.6 deg |
-| Input-referred noise, .noise plus kT/C (an estimate) | 150 uV | 109.3 uV | 97.7 uV | 124.6 uV |
+| Residue error at end of hold | 1.6 mV | 0.159 mV | 0.222 mV | 0.175 mV |
+| Active power at 5 MS/s | 1.2 mW | 0.404 mW | | |
+| Differential loop phase margin, hold | 60 deg | 82.3 deg | 83.9 deg | 80.2 deg |
+| Common-mode loop phase margin, worse of hold and track | 60 deg | 75.3 deg | 74.0 deg | 76.3 deg |
+| Worst booster phase margin | 60 deg | 74.1 deg | 75.3 deg | 72.1 deg |
+| Input-referred noise, .noise plus kT/C (an estimate) | 150 uV | 110.5 uV | 98.8 uV | 126.8 uV |
 | Ready after enable, from the DC power-down state | 2 us | 1.590 us | 1.590 us | 1.590 us |
-| First residue after ready | 1.6 mV | 0.169 mV | 0.213 mV | 0.111 mV |
-| Power-down current, bias and clocks off | 5 uA | | | 1.13 uA |
-| Monte Carlo, largest residue bound of 20 samples | 400 mV | | 389.6 mV, 20 of 20 within | |
-| Model against the transistors, seven conversions | 0.8 mV | 0.0065 mV | 0.0157 mV | 0.0099 mV |
-| Model's difference over the ideal stage's (project row) | 0.5 | 0.050 | 0.043 | 0.097 |
-| 10-bit converter SNDR near Nyquist, model (stretch at ss_cold) | 57 dB | 60.59 dB | 60.67 dB | |
+| First residue after ready | 1.6 mV | 0.026 mV | 0.068 mV | 0.027 mV |
+| Power-down current, bias and clocks off | 5 uA | | | 1.14 uA |
+| Monte Carlo, largest residue bound of 20 samples | 400 mV | | 386.5 mV, 20 of 20 within | |
+| Model against the transistors, seven conversions | 0.8 mV | 0.0051 mV | 0.0111 mV | 0.0077 mV |
+| Model's difference over the ideal stage's (project row) | 0.5 | 0.034 | 0.028 | 0.050 |
+| 10-bit converter SNDR near Nyquist, model (stretch at ss_cold) | 57 dB | 60.63 dB | 60.70 dB | |
 | Sequencer bench failures and reset test unknown outputs | 0 | 0 and 0 | | |
 | Sequencer flow: violations, worst setup and hold slack, slow and fast | 0, 0 ns, 0 ns | 0, 9.379 ns, 0.130 ns | | |
 | Flash of seven conversions: wrong code bits | 0 | 0 | 0 | 0 |
-| Largest residue, full-scale sine at 2.27 MHz, 11 conversions | 400 mV | 386.38 mV | 387.70 mV | 386.16 mV |
+| Largest residue, full-scale sine at 2.27 MHz, 11 conversions | 400 mV | 386.53 mV | 388.00 mV | 386.32 mV |
 | Sampling skew, comparator input against the MDAC array | 1 ns | 0.71 ns | 0.47 ns | 0.48 ns |
-| Phase runt or dip of phi1a from the run edge, clk stopped low and high | 0.1 V | 0.016 V | 0.016 V | 0.015 V |
-| Supply ramp: first residue error after ready | 1.6 mV | 0.170 mV | 0.212 mV | 0.113 mV |
+| Phase runt or dip of phi1a from the run edge, clk stopped low and high | 0.1 V | 0.016 V | 0.014 V | 0.019 V |
+| Supply ramp: first residue error after ready | 1.6 mV | 0.027 mV | 0.067 mV | 0.025 mV |
 | Wrong comparator decisions at 1 and 10 mV from a threshold | 0 | 2 | 4 | 3 |
 | Comparator offset sigma, 20 samples | 8.3 mV | | 7.99 mV | |
-| OTA unity-gain frequency into 1.2 pF, extracted | 90 MHz | 99.7 MHz | 99.7 MHz | 99.9 MHz |
+| OTA unity-gain frequency into 1.2 pF, extracted | 90 MHz | 117.1 MHz | 119.1 MHz | 114.2 MHz |
 | Capacitor array feedback-to-total ratio against 2/8, extracted | 0.05% | 0.0011% | 0.0010% | 0.0012% |
 
 One row misses and is listed in `signoff/pending`: the comparators decide wrongly at 1 mV from a threshold
@@ -64,29 +64,27 @@ supply, temperature and passives, where every row but that one is met. With slow
 85 C and 1.08 V, the slowest case for settling, the OTA reads 96.1 MHz and the stage converts 24 of 24 with
 0.289 mV.
 
-All three planted faults of `signoff/metmdac.toml` were caught in that run (274 s for the three), and both
+All three planted faults of `signoff/metmdac.toml` were caught in that run (289 s for the three), and both
 of `signoff/cap_array.toml`.
 
-As simulated in the CI run of 76c3f37, the macro has 1232 transistors (the extracted OTA's counted finger by
-finger), 87 MIM capacitors, 43 rppd resistors and 1166 other capacitors (wire loads and extracted
-parasitics). The circuit is the same in e3522c7, because every redrawn leaf's netlist compares equal with
-`tools/netlist_compare.py`. The extracted OTA has 178 transistor fingers, 4 MIM capacitors, 6 rppd segments
-and 592 parasitic capacitors (842 fF of wiring), and the extracted array 36 MIM capacitors and 90 parasitic
-capacitors (382 fF). A held-input stage run of six cycles (`make solver-sweep` on commit 76c3f37, 41 levels
-at each corner, every run finished) took 215 to 305 s of one thread at tt, 209 to 284 s at ss_cold and 219
-to 257 s at ff_hot, with eight runs sharing 8 cores.
+As simulated in the CI run of da07f78, the macro has 1232 transistors (the extracted OTA's counted finger by
+finger), 87 MIM capacitors, 43 rppd resistors and 1175 other capacitors (wire loads and extracted
+parasitics). The extracted OTA has 176 transistor fingers, 4 MIM capacitors, 6 rppd segments and 602
+parasitic capacitors (813 fF of wiring), and the extracted array 36 MIM capacitors and 90 parasitic
+capacitors (382 fF). A held-input stage run of six cycles (`make solver-sweep` on commit c2cb341, 41 levels
+at each corner, every run finished) took 158 to 260 s of one thread at tt, 175 to 228 s at ss_cold and 160
+to 231 s at ff_hot, with six runs and two other jobs sharing 8 cores.
 
-`.ci/run` on a clean clone of commit e3522c7, with an empty HOME and on 8 cores, took 2817 s of wall time
-(47 minutes) and 20452 s of CPU (341 CPU-minutes, user and system, measured with `time`). That is within
-the 60 minutes of wall time and over the 300 CPU-minutes of the project's budget. A second run on a clean
-clone of commit a6a1d3a, which adds the datasheet's table generator and shares one pairing of edges between
-the stage's and the model's measurements, gave the same value for every row and took 3010 s of wall time
-(50 minutes) and 21949 s of CPU (366 CPU-minutes). The rows of
-`signoff/metmdac.toml` took 42 minutes and its planted faults 4.6 minutes. The 20 Monte Carlo samples are
-about half of the CPU. The model and converter benches, which make their own block runs at each of their
-corners, are about a quarter: the same runs timed alone with `time` on a loaded machine took 51 CPU-minutes
-for the model bench at its three corners, 22 for the converter bench at its two and 8 for its planted fault. Loading the transistor models takes 90% of each stage cycle, and the design notes
-give what was measured and tried. A machine with fewer cores takes proportionally longer.
+`.ci/run` on a clean clone of commit da07f78, with an empty HOME and on 8 cores, took 3525 s of wall time
+(58.8 minutes) and 25758 s of CPU (429 CPU-minutes, user and system, measured with `time`). That is within
+the 60 minutes of wall time, by little, and over the 300 CPU-minutes of the project's budget. The rows of
+`signoff/metmdac.toml` took 53 minutes and its planted faults 4.8 minutes. The runs on clean clones of
+e3522c7 and a6a1d3a took 341 and 366 CPU-minutes. A held-input stage run at tt took the same 140 s of one
+thread on c2cb341 and on da07f78 (four runs side by side), so the circuit changes between them do not
+account for the rise, and its cause was not found. The 20 Monte Carlo samples, whose runs took 188 minutes
+between them, are over 40% of the CPU, and the model and converter benches make their own block runs at
+each of their corners. Loading the transistor models takes 90% of each stage cycle, and the design notes give what was
+measured and tried, including the solver settings. A machine with fewer cores takes proportionally longer.
 
 ## Use
 
@@ -95,7 +93,7 @@ make                 # leaf netlists from xschem, the core layouts and the synth
 make stage           # the stage bench at tt, printing misses, residue error and power
 make test            # unit tests, then signoff run on every configuration in signoff/, then the open items
 make datasheet-plots # the datasheet's plots in doc/ from the records of the last signoff run
-make solver-sweep    # held-input stage runs over 41 levels at every corner, outside CI
+make solver-sweep    # held-input stage runs over 41 levels at every corner, present and candidate solver settings, outside CI
 make crossings       # each block's shortest bench at the crossings of the ranges, outside CI
 make plots           # layout plots in doc/ from the built GDS
 flow/run.sh          # the stock OpenROAD flow of the sequencer in build/flow, 2 to 3 minutes
