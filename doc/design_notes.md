@@ -470,3 +470,18 @@ These came from the block benches of the OTA, CMFB and bias (``ota_hold``, ``ota
   s). The stage-level decks are most of the CI run, so by our estimate the run would still take about 320
   CPU-minutes against its 300. The whole sweep was not run for it, and the stage-level decks keep gear with
   reltol 1e-3.
+
+## Benches and budget after the raised bias
+
+- **The first residue after ready became too small for the unit check.** With the raised bias and the
+  redrawn OTA, the wake bench's first residue error at tt reads 0.026 mV (CI run of da07f78), under a
+  fiftieth of its 1.6 mV row. `signoff sim` of the wake bench at tt alone then reported the row as not
+  measured, because it took the figure for one printed without its unit's prefix. The CI run judged all
+  three corners together and passed, but the same figure could fail a run alone. The wake and wake_ramp
+  benches now list first_residue_error_mv as printed in mV, and `signoff sim` of each at tt alone then reads
+  the row met (0.0263 and 0.0268 mV).
+- **The CI run took more CPU without a cause in the circuit.** The CI run of da07f78 took 429 CPU-minutes
+  where e3522c7 took 341. Run side by side on one machine, a held-input stage run at tt took 140 s of one
+  thread on c2cb341 and on da07f78, the model bench at tt took 924 CPU-s on c2cb341 and 856 on da07f78,
+  and the wake bench at tt 545 CPU-s on both. So the circuit changes between them do not account for the
+  rise, and we have not found its cause.
