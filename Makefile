@@ -79,15 +79,14 @@ SWEEP_JOBS ?= 5
 SWEEP_CORNERS ?= tt,ss_cold,ff_hot
 SWEEP_CANDIDATE ?= stage_hold_trap
 
-build/sweeps/stage_hold_trap.sp: benches/stage_hold.sp
-	@mkdir -p build/sweeps
-	sed 's/method=gear/method=trap/' $< > $@
-	@grep -q 'method=trap' $@ || { echo "no solver option to change in $<"; rm -f $@; exit 1; }
+SOLVER_EDIT_stage_hold_trap := s/method=gear/method=trap/
+SOLVER_EDIT_stage_hold_reltol := s/reltol=1e-3/reltol=2e-3/
 
-build/sweeps/stage_hold_reltol.sp: benches/stage_hold.sp
+build/sweeps/stage_hold_%.sp: benches/stage_hold.sp
 	@mkdir -p build/sweeps
-	sed 's/reltol=1e-3/reltol=2e-3/' $< > $@
-	@grep -q 'reltol=2e-3' $@ || { echo "no solver option to change in $<"; rm -f $@; exit 1; }
+	@[ -n "$(SOLVER_EDIT_stage_hold_$*)" ] || { echo "no solver setting named stage_hold_$*"; exit 1; }
+	sed '$(SOLVER_EDIT_stage_hold_$*)' $< > $@
+	@! cmp -s $< $@ || { echo "no solver option to change in $<"; rm -f $@; exit 1; }
 
 solver-sweep: all build/sweeps/$(SWEEP_CANDIDATE).sp
 	-signoff sim sweeps/metmdac_sweeps.toml stage_hold $(SWEEP_CANDIDATE) --corner $(SWEEP_CORNERS) \
