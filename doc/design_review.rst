@@ -57,10 +57,11 @@ such items stand in ``signoff/pending``.
        and the sequencer bench's power-down cases with clk stopped, mid-conversion and before ready (row
        sequencer_bench). The logic fault ``tests/faults/powerdown_waits_clock.patch`` clears the flops only
        at a rising clk edge, and row sequencer_reset catches it.
-       Not covered: no output is defined while the supply is still under the devices' thresholds. In
-       ``wake_ramp`` at ss_cold (commit 64a466f) ready sits at 0.57 of the momentary supply up to 0.61 V
-       (0.37 V at most), and the bench's own enable buffer at 0.47 of it. From 0.65 V on every output is
-       at its parked level. The datasheet gives that supply as the one above which outputs are valid.
+       Not covered: the outputs during the supply ramp, which the bench judges only from 20 ns after the
+       supply has settled. In ``wake_ramp`` at ss_cold (commit b697312) ready sits at up to 0.61 of the
+       momentary supply until vdd reaches 0.61 V (0.37 V at most), and d0 to d5 between 20% and 80% of it
+       until 0.75 V. The datasheet gives ready as low from 0.65 V and the other outputs as valid once the
+       supply has settled.
    * - R7
      - The CMFB charge does not survive power-down, so the first residue after wake-up is off.
      - Serious

@@ -57,6 +57,11 @@ loads. The verdict of `signoff/metmdac.toml` is SIGNOFF OPEN, with every failing
 | OTA unity-gain frequency into 1.2 pF, extracted | 90 MHz | 117.1 MHz | 119.1 MHz | 114.2 MHz |
 | Capacitor array feedback-to-total ratio against 2/8, extracted | 0.05% | 0.0011% | 0.0010% | 0.0012% |
 
+The residue rows are measured into a next-stage sampler of 0.5 pF per side whose plates keep the last
+sampled residue between samples. A next stage whose DAC drives its plates during its hold adds to the
+residue error. The wake rows (the first residue after ready, with and without the supply ramp) hold
+the input at 380 mV.
+
 One row misses and is listed in `signoff/pending`: the comparators decide wrongly at 1 mV from a threshold
 (2, 4 and 3). Every other row is met at every corner. The residue error also meets the stretch row of 0.1%
 of full scale (0.8 mV), which gates nothing. `doc/crossings.md` has the blocks' benches at the crossings of
@@ -126,8 +131,9 @@ nearly all independent ngspice runs of one thread each, so it scales with the nu
 
 - Track follows clk high and hold follows clk low, with non-overlaps of at least 2 ns.
 - The residue is valid at the falling edge of ph2ao, which comes about 1 ns before the end of hold.
-- d changes within the first 10 ns of hold and then holds until the next hold. It is valid at the falling
-  edge of ph2ao.
+- d changes within the first 10 ns of hold, counted from the rising edge of ph2o, or at the comparator
+  deadline when a decision is still open there. It then holds until the next hold, and is valid at the
+  falling edge of ph2ao.
 - After enable rises, ready follows within 8 clk cycles. enable low powers the stage down at once, with or
   without a clock.
 

@@ -49,22 +49,28 @@ from -3 to 3 and vref = 0.4 V. The macro runs from one supply of 1.08 to 1.32 V 
 | Full scale | 0.8 Vpp differential, vref = 0.4 V |
 | Thresholds | vcm +- 50, 150 and 250 mV differential |
 | Source impedances assumed | 50 Ohm on each input, 10 Ohm on vrefp, vrefm and vcm, 1 MOhm and 2 pF on ibias |
-| Load | the next stage's bootstrapped sampler with 0.5 pF per side, an sg13g2 flip-flop input on each code bit |
+| Load | the next stage's bootstrapped sampler with 0.5 pF per side, whose plates keep the last sampled residue between samples, and an sg13g2 flip-flop input on each code bit; a next stage whose DAC drives its plates during its hold adds to the residue error |
 
 ## Timing
 
 - Track follows clk high and hold follows clk low, with non-overlaps of at least 2 ns.
 - The MDAC samples at the falling edge of phi1a, just after clk falls. The comparators sample within 1 ns of
   the same instant.
-- d changes within the first 10 ns of hold and then holds until the next hold.
+- d changes within the first 10 ns of hold, counted from the rising edge of ph2o, or at the comparator
+  deadline when a decision is still open there (8 to 14 ns after the hold phase rises; 11.5 ns at ss_cold
+  in the CI run of da07f78). It then holds until the next hold, and is valid at the falling edge of ph2ao.
 - The residue is valid at the falling edge of ph2ao, which comes just after clk rises and about 1 ns before
   the end of hold.
 - After enable rises, ready follows within 8 clk cycles. enable low powers the stage down at once, with or
   without a clock.
-- At power-up the outputs are valid once vdd has passed 0.65 V with enable held low. Below that no device
-  is above threshold at ss_cold, and ready sits near 0.57 of the momentary supply (`wake_ramp` at ss_cold,
-  `signoff sim` on commit 64a466f, supply ramped from 0 to 1.08 V in 200 ns). The chip's receivers of
-  ready must be held in reset until then.
+- At power-up with enable held low, ready is low once vdd has passed 0.65 V, and every output is valid once
+  the supply has settled. During the ramp the other outputs are not defined. In the record of `wake_ramp` at
+  ss_cold (`signoff sim` on commit b697312, supply, references, bias and input ramped together from 0 to
+  1.08 V in 200 ns), ready sat at up to 0.61 of the momentary supply (0.37 V at most) until vdd reached
+  0.61 V and was low from there on, and d0 to d5 sat between 20% and 80% of the momentary supply until vdd
+  reached 0.75 V. The bench judges every output from 20 ns after the supply has settled. The chip's
+  receivers of ready must be held in reset until vdd has passed 0.65 V, and no other output is to be read
+  before the supply has settled.
 
 ## Performance
 
@@ -145,6 +151,9 @@ trip moves with the corner. The stage still converts every level of its benches 
 threshold has vref/8 of redundancy behind it. Outside CI, slow devices and passives at 85 C and 1.08 V give
 the OTA 96.1 MHz against its 90 MHz row, and the stage there converts 24 of 24 with 0.289 mV
 (`doc/crossings.md`).
+
+The residue rows are measured into the load of the operating conditions, so each hold starts with only
+the step between two residues on the next stage's plates. The wake rows hold the input at 380 mV.
 
 The stage's residue also meets the stretch row of 0.1% of full scale at every corner, and the converter
 meets the stretch row of 57 dB at the slow corner (60.70 dB). The converter is four stage models with one
