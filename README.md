@@ -86,10 +86,16 @@ the 60 minutes of wall time, by little, and over the 300 CPU-minutes of the proj
 `signoff/metmdac.toml` took 53 minutes and its planted faults 4.8 minutes. The runs on clean clones of
 e3522c7 and a6a1d3a took 341 and 366 CPU-minutes. A held-input stage run at tt took the same 140 s of one
 thread on c2cb341 and on da07f78 (four runs side by side), so the circuit changes between them do not
-account for the rise, and its cause was not found. The 20 Monte Carlo samples, whose runs took 188 minutes
-between them, are over 40% of the CPU, and the model and converter benches make their own block runs at
-each of their corners. Loading the transistor models takes 90% of each stage cycle, and the design notes give what was
-measured and tried, including the solver settings. A machine with fewer cores takes proportionally longer.
+account for the rise. `.ci/run` on a clean clone of commit 78a7e91, whose circuits, benches and figures are
+those of da07f78, on 8 cores with an empty HOME, took 1763 s of wall time (29.4 minutes) and 12710 s of CPU
+(212 CPU-minutes). There the one-thread run of the stage bench at tt took 401 s of wall time for its 25
+cycles (run folder file times), 16.0 s a cycle, so the whole run is about 790 stage cycles. The same work
+took twice the CPU in the da07f78 run, so CPU-minutes compare only between runs made side by side, and the
+budget is kept in stage cycles. The 20 Monte Carlo samples took 188 minutes between them in the da07f78 run
+and 87 in the 78a7e91 run, over 40% of the CPU in both, and the model and converter benches make their own
+block runs at each of their corners. Loading the transistor models takes 90% of each stage cycle, and the
+design notes give what was measured and tried, including the solver settings. A machine with fewer cores
+takes proportionally longer.
 
 ## Use
 
