@@ -80,22 +80,26 @@ capacitors (382 fF). A held-input stage run of six cycles (`make solver-sweep` o
 at each corner, every run finished) took 158 to 260 s of one thread at tt, 175 to 228 s at ss_cold and 160
 to 231 s at ff_hot, with six runs and two other jobs sharing 8 cores.
 
-`.ci/run` on a clean clone of commit da07f78, with an empty HOME and on 8 cores, took 3525 s of wall time
-(58.8 minutes) and 25758 s of CPU (429 CPU-minutes, user and system, measured with `time`). That is within
-the 60 minutes of wall time, by little, and over the 300 CPU-minutes of the project's budget. The rows of
-`signoff/metmdac.toml` took 53 minutes and its planted faults 4.8 minutes. The runs on clean clones of
-e3522c7 and a6a1d3a took 341 and 366 CPU-minutes. A held-input stage run at tt took the same 140 s of one
-thread on c2cb341 and on da07f78 (four runs side by side), so the circuit changes between them do not
-account for the rise. `.ci/run` on a clean clone of commit 78a7e91, whose circuits, benches and figures are
-those of da07f78, on 8 cores with an empty HOME, took 1763 s of wall time (29.4 minutes) and 12710 s of CPU
-(212 CPU-minutes). There the one-thread run of the stage bench at tt took 401 s of wall time for its 25
-cycles (run folder file times), 16.0 s a cycle, so the whole run is about 790 stage cycles. The same work
-took twice the CPU in the da07f78 run, so CPU-minutes compare only between runs made side by side, and the
-budget is kept in stage cycles. The 20 Monte Carlo samples took 188 minutes between them in the da07f78 run
-and 87 in the 78a7e91 run, over 40% of the CPU in both, and the model and converter benches make their own
-block runs at each of their corners. Loading the transistor models takes 90% of each stage cycle, and the
-design notes give what was measured and tried, including the solver settings. A machine with fewer cores
-takes proportionally longer.
+Each `.ci/run` below ran on a clean clone with an empty HOME on 8 cores; CPU is user and system time from
+`time`, and a stage cycle is 200 ns of the whole stage in one ngspice thread.
+
+| Run | Wall time | CPU | Stage bench at tt, 25 cycles | Stage cycles |
+|---|---|---|---|---|
+| 78a7e91 | 1763 s (29.4 minutes) | 12710 s (212 CPU-minutes) | 401 s, 16.0 s a cycle | about 790 (CPU over 16.0 s) |
+| da07f78 | 3525 s (58.8 minutes) | 25758 s (429 CPU-minutes) | not recorded | the same benches as 78a7e91 |
+
+Both runs simulate the same circuits and benches and give the same figure in every row, so the same stage
+cycles took twice the CPU in the da07f78 run. CPU-minutes therefore compare only between runs made side by
+side, and the budget is kept in stage cycles: 300 CPU-minutes at the 37 s a cycle of the plan's estimate is
+about 490 stage cycles, which the run exceeds, and the budget stays in `signoff/pending`. The stage time is
+from the run folder's file times. Earlier clean-clone runs of e3522c7 and a6a1d3a took 341 and 366
+CPU-minutes, and a held-input stage run at tt took the same 140 s of one thread on c2cb341 and on da07f78
+(four runs side by side). In the da07f78 run the rows of `signoff/metmdac.toml` took 53 minutes and its
+planted faults 4.8 minutes; in the 78a7e91 run they took 26 minutes and 2.9 minutes. The 20 Monte Carlo
+samples took 188 minutes between them in the da07f78 run and 87 in the 78a7e91 run, over 40% of the CPU in
+both, and the model and converter benches make their own block runs at each of their corners. Loading the
+transistor models takes 90% of each stage cycle, and the design notes give what was measured and tried,
+including the solver settings. A machine with fewer cores takes proportionally longer.
 
 ## Use
 

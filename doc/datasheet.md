@@ -63,14 +63,13 @@ from -3 to 3 and vref = 0.4 V. The macro runs from one supply of 1.08 to 1.32 V 
   the end of hold.
 - After enable rises, ready follows within 8 clk cycles. enable low powers the stage down at once, with or
   without a clock.
-- At power-up with enable held low, ready is low once vdd has passed 0.65 V, and every output is valid once
-  the supply has settled. During the ramp the other outputs are not defined. In the record of `wake_ramp` at
-  ss_cold (`signoff sim` on commit b697312, supply, references, bias and input ramped together from 0 to
-  1.08 V in 200 ns), ready sat at up to 0.61 of the momentary supply (0.37 V at most) until vdd reached
-  0.61 V and was low from there on, and d0 to d5 sat between 20% and 80% of the momentary supply until vdd
-  reached 0.75 V. The bench judges every output from 20 ns after the supply has settled. The chip's
-  receivers of ready must be held in reset until vdd has passed 0.65 V, and no other output is to be read
-  before the supply has settled.
+- At power-up with enable held low, ready is low once vdd has passed 0.65 V, and the other outputs are valid
+  only once the supply has settled, so the chip must hold its receivers of ready in reset until 0.65 V and read
+  no other output before then. In the record of `wake_ramp` at ss_cold (`signoff sim` on commit b697312,
+  supply, references, bias and input ramped together from 0 to 1.08 V in 200 ns), ready sat at up to 0.61 of
+  the momentary supply (0.37 V at most) until vdd reached 0.61 V and was low from there on, and d0 to d5 sat
+  between 20% and 80% of the momentary supply until vdd reached 0.75 V. The bench judges every output from
+  20 ns after the supply has settled.
 
 ## Performance
 
