@@ -83,26 +83,26 @@ to 231 s at ff_hot, with six runs and two other jobs sharing 8 cores.
 Each `.ci/run` below ran on a clean clone with an empty HOME on 8 cores; CPU is user and system time from
 `time`, and a stage cycle is 200 ns of the whole stage in one ngspice thread.
 
-| Run | Wall time | CPU | Stage bench at tt, 25 cycles | CPU per stage cycle |
+| Run | Wall time | CPU | Stage bench at tt, 25 cycles | CPU over 640 stage cycles |
 |---|---|---|---|---|
 | 085788e | 2055 s (34.3 minutes) | 14921 s (249 CPU-minutes) | 575 s, 23.0 s a cycle | 23.3 s |
 | 78a7e91 | 1763 s (29.4 minutes) | 12710 s (212 CPU-minutes) | 401 s, 16.0 s a cycle | 19.9 s |
 | da07f78 | 3525 s (58.8 minutes) | 25758 s (429 CPU-minutes) | not recorded | 40.2 s |
 
-Both runs simulate the same circuits and benches, about 640 stage cycles by the share table of the plan's
-CPU section, and give the same figure in every row; the runs of 78a7e91 and 085788e give the same
-values.csv. The same cycles took about twice the CPU in the da07f78 run, and 17% more in the 085788e run
-than in the 78a7e91 run, so CPU-minutes compare only between runs made side by side, and the budget is kept
-in stage cycles: 300 CPU-minutes at the 37 s a cycle of the plan's estimate is about 490 stage cycles, which
-the run exceeds, and the budget stays in `signoff/pending`. The stage bench's time is from its run folder's
-file times. Earlier clean-clone runs of e3522c7 and a6a1d3a took 341 and 366 CPU-minutes, and a held-input
-stage run at tt took the same 140 s of one thread on c2cb341 and on da07f78 (four runs side by side). The
-rows of `signoff/metmdac.toml` took 53, 26 and 30 minutes in the da07f78, 78a7e91 and 085788e runs, and its
-planted faults 4.8, 2.9 and 3.3 minutes. The 20 Monte Carlo samples took 188, 87 and 107 minutes between
-them, over 40% of the CPU in each, and the model and converter benches make their own block runs at each of
-their corners. Loading the transistor models takes 90% of each stage cycle, and the design notes give what
-was measured and tried, including the solver settings. A machine with fewer cores takes proportionally
-longer.
+The three runs simulate the same circuits and benches, about 640 stage cycles by the share table of metmdac
+architecture, section CPU, and give the same figure in every row; the runs of 78a7e91 and 085788e give the
+same values.csv. The same cycles took about twice the CPU in the da07f78 run, and 17% more in the 085788e
+run than in the 78a7e91 run, so CPU-minutes compare only between runs made side by side, and the budget is
+kept in stage cycles: 300 CPU-minutes at the 37 s a cycle of the plan's estimate is about 490 stage cycles,
+which the benches exceed, and the budget stays in `signoff/pending`. The stage bench's time is from its run
+folder's file times. Earlier clean-clone runs of e3522c7 and a6a1d3a took 341 and 366 CPU-minutes, and a
+held-input stage run at tt took the same 140 s of one thread on c2cb341 and on da07f78 (four runs side by
+side). The rows of `signoff/metmdac.toml` took 53, 26 and 30 minutes in the da07f78, 78a7e91 and 085788e
+runs, and its planted faults 4.8, 2.9 and 3.3 minutes. The 20 Monte Carlo samples took 188, 87 and 107
+minutes between them, over 40% of the CPU in each, and the model and converter benches make their own block
+runs at each of their corners. Loading the transistor models takes 90% of each stage cycle, and the design
+notes give what was measured and tried, including the solver settings. A machine with fewer cores takes
+proportionally longer.
 
 ## Use
 
